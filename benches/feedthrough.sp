@@ -1,0 +1,85 @@
+* jiahold test-mode feedthrough
+.include cells/jh_sha.spice
+.param vdd=1.2 vddd=1.2
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vcm vcms 0 0.6
+rcm vcms vcm 100
+vrefp vrefps 0 0.85
+rrefp vrefps vrefp 10
+vrefn vrefns 0 0.35
+rrefn vrefns vrefn 10
+
+* CLOCK
+vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 62)
+rclk clks clk 50
+
+* TEST CONTROLS
+* SHORT up to hold 26, POS up to hold 44, NEG after; each change lands at a clk fall
+vtm tms 0 {vddd}
+vshort shorts 0 pwl(0 {vddd} 1330n {vddd} 1330.2n 0)
+vpos poss 0 pwl(0 0 1330n 0 1330.2n {vddd} 2230n {vddd} 2230.2n 0)
+vneg negs 0 pwl(0 0 2230n 0 2230.2n {vddd})
+xbtm tm tms vddd 0 sg13g2_buf_1
+xbshort sel_short shorts vddd 0 sg13g2_buf_1
+xbpos sel_pos poss vddd 0 sg13g2_buf_1
+xbneg sel_neg negs vddd 0 sg13g2_buf_1
+
+* INPUT
+* full-scale tone on the pads, 0.5 V differential peak
+vinp inps 0 sin(0.6 0.25 9.6875meg)
+vinn inns 0 sin(0.6 -0.25 9.6875meg)
+rinp inps inp 50
+rinn inns inn 50
+
+* DEVICE AND NEXT STAGE
+xsha inp inn outp outn vcm vrefp vrefn clk tm sel_short sel_pos sel_neg vdda vddd 0 jh_sha
+xlp outp 0 cap_cmim w=25.8u l=25.8u
+xln outn 0 cap_cmim w=25.8u l=25.8u
+
+.save v(outp) v(outn)
+
+.control
+tran 1n 3110n uic
+let held_diff = v(outp) - v(outn)
+
+* RECORDS
+* 16 samples in each state, the first sample after a change left out
+let short = vector(16)
+let pos = vector(16)
+let neg = vector(16)
+let k = 0
+while k < 16
+  let instant = 52.1e-9 + 50e-9*(10 + k)
+  meas tran sample find held_diff at=$&instant
+  let short[k] = sample
+  let instant = 52.1e-9 + 50e-9*(28 + k)
+  meas tran sample find held_diff at=$&instant
+  let pos[k] = sample
+  let instant = 52.1e-9 + 50e-9*(46 + k)
+  meas tran sample find held_diff at=$&instant
+  let neg[k] = sample
+  let k = k + 1
+end
+meas tran outp_first find v(outp) at=552.1n
+meas tran outn_first find v(outn) at=552.1n
+let cm_first_mv = abs((outp_first + outn_first)/2 - 0.6)*1000
+let short_level_mv = 1000*mean(short)
+let pos_level_mv = 1000*mean(pos)
+let neg_level_mv = 1000*mean(neg)
+print cm_first_mv short_level_mv pos_level_mv neg_level_mv
+
+set recorded = $curplot
+setplot new
+compose index start=0 stop=15 step=1
+let short = {$recorded}.short
+let pos = {$recorded}.pos
+let neg = {$recorded}.neg
+setscale index
+wrdata short.txt short
+wrdata pos.txt pos
+wrdata neg.txt neg
+.endc
+.end

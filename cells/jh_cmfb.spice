@@ -1,0 +1,25 @@
+* JH_CMFB SWITCHED-CAPACITOR COMMON-MODE FEEDBACK
+.subckt jh_cmfb outp outn cmc vcm vbl p1 p2 vdd vss
+
+* SENSE CAPACITORS
+xcsp cmc outp cap_cmim w=9.08u l=9.08u                       ; 125 fF
+xcsn cmc outn cap_cmim w=9.08u l=9.08u
+
+* REFRESH CAPACITORS
+* equal to the sense pair, so a power-up error halves every clock and is
+* within 1 mV after about ten cycles
+xcrp bp tp cap_cmim w=9.08u l=9.08u
+xcrn bn tn cap_cmim w=9.08u l=9.08u
+
+* REFRESH DURING TRACK
+xs1p vcm tp p1 vdd vss jh_bootsw w=1u
+xs2p vbl bp p1 vdd vss jh_bootsw w=1u
+xs1n vcm tn p1 vdd vss jh_bootsw w=1u
+xs2n vbl bn p1 vdd vss jh_bootsw w=1u
+
+* SHARE DURING HOLD
+xs3p outp tp p2 vdd vss jh_bootsw w=1u
+xs4p cmc bp p2 vdd vss jh_bootsw w=1u
+xs3n outn tn p2 vdd vss jh_bootsw w=1u
+xs4n cmc bn p2 vdd vss jh_bootsw w=1u
+.ends jh_cmfb
