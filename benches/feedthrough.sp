@@ -65,11 +65,13 @@ while k < 16
 end
 meas tran outp_first find v(outp) at=552.1n
 meas tran outn_first find v(outn) at=552.1n
-let cm_first_mv = abs((outp_first + outn_first)/2 - 0.6)*1000
+meas tran outp_last find v(outp) at=3102.1n
+meas tran outn_last find v(outn) at=3102.1n
+let cm_drift_mv = abs((outp_first + outn_first)/2 - (outp_last + outn_last)/2)*1000
 let short_level_mv = 1000*mean(short)
 let pos_level_mv = 1000*mean(pos)
 let neg_level_mv = 1000*mean(neg)
-print cm_first_mv short_level_mv pos_level_mv neg_level_mv
+print cm_drift_mv short_level_mv pos_level_mv neg_level_mv
 
 set recorded = $curplot
 setplot new

@@ -47,6 +47,8 @@ xwon outn 0 cparasitic c=40f
 xwfp o1p 0 cparasitic c=10f
 xwfn o1n 0 cparasitic c=10f
 xwcm cmcf 0 cparasitic c=10f
+xwcp inp ap cparasitic c=3f
+xwcn inn an cparasitic c=3f
 
 * NEXT STAGE
 xlp outp 0 cap_cmim w=25.8u l=25.8u
@@ -71,20 +73,20 @@ lhxn hxn xn 1e12
 vhcm hcm 0 0
 lhcm hcm cmcf 1e12
 vhg1 hg1 0 0
-lhg1 hg1 xs3p.gate 1e12
+lhg1 hg1 xs3p.xcore.gate 1e12
 vhg2 hg2 0 0
-lhg2 hg2 xs3n.gate 1e12
+lhg2 hg2 xs3n.xcore.gate 1e12
 vhg3 hg3 0 0
-lhg3 hg3 xcmfb.xs3p.gate 1e12
+lhg3 hg3 xcmfb.xs3p.xcore.gate 1e12
 vhg4 hg4 0 0
 lhg4 hg4 xcmfb.xs4p.gate 1e12
 vhg5 hg5 0 0
-lhg5 hg5 xcmfb.xs3n.gate 1e12
+lhg5 hg5 xcmfb.xs3n.xcore.gate 1e12
 vhg6 hg6 0 0
 lhg6 hg6 xcmfb.xs4n.gate 1e12
 
 .control
-save v(xp) v(xn) v(outp) v(outn) v(cmcf) v(cmco) v(otap) v(otan) i(vbrkp) i(vbrkn) i(vbrkc) v(xs3p.gate) v(xs3n.gate) v(xcmfb.xs3p.gate) v(xcmfb.xs4p.gate) v(xcmfb.xs3n.gate) v(xcmfb.xs4n.gate)
+save v(xp) v(xn) v(outp) v(outn) v(cmcf) v(cmco) v(otap) v(otan) i(vbrkp) i(vbrkn) i(vbrkc) v(xs3p.xcore.gate) v(xs3n.xcore.gate) v(xcmfb.xs3p.xcore.gate) v(xcmfb.xs4p.gate) v(xcmfb.xs3n.xcore.gate) v(xcmfb.xs4n.gate)
 tran 1n 890n uic
 
 * SWITCHED STEADY STATE
@@ -93,11 +95,11 @@ meas tran xn_t find v(xn) at=880n
 meas tran outp_t find v(outp) at=880n
 meas tran outn_t find v(outn) at=880n
 meas tran cmc_t find v(cmcf) at=880n
-meas tran g1_t find v(xs3p.gate) at=880n
-meas tran g2_t find v(xs3n.gate) at=880n
-meas tran g3_t find v(xcmfb.xs3p.gate) at=880n
+meas tran g1_t find v(xs3p.xcore.gate) at=880n
+meas tran g2_t find v(xs3n.xcore.gate) at=880n
+meas tran g3_t find v(xcmfb.xs3p.xcore.gate) at=880n
 meas tran g4_t find v(xcmfb.xs4p.gate) at=880n
-meas tran g5_t find v(xcmfb.xs3n.gate) at=880n
+meas tran g5_t find v(xcmfb.xs3n.xcore.gate) at=880n
 meas tran g6_t find v(xcmfb.xs4n.gate) at=880n
 
 alter @vhxp[dc] = $&xp_t

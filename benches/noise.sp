@@ -45,36 +45,36 @@ lhy hy xsha.xn 1e12
 vhc hc 0 0
 lhc hc xsha.cmc 1e12
 vh1 h1 0 0
-lh1 h1 xsha.xs3p.gate 1e12
+lh1 h1 xsha.xs3p.xcore.gate 1e12
 vh2 h2 0 0
-lh2 h2 xsha.xs3n.gate 1e12
+lh2 h2 xsha.xs3n.xcore.gate 1e12
 vh3 h3 0 0
-lh3 h3 xsha.xcmfb.xs3p.gate 1e12
+lh3 h3 xsha.xcmfb.xs3p.xcore.gate 1e12
 vh4 h4 0 0
 lh4 h4 xsha.xcmfb.xs4p.gate 1e12
 vh5 h5 0 0
-lh5 h5 xsha.xcmfb.xs3n.gate 1e12
+lh5 h5 xsha.xcmfb.xs3n.xcore.gate 1e12
 vh6 h6 0 0
 lh6 h6 xsha.xcmfb.xs4n.gate 1e12
 vh7 h7 0 0
-lh7 h7 xsha.xcore.xinput_p.gate 1e12
+lh7 h7 xsha.xcore.xinput_p.xcore.gate 1e12
 vh8 h8 0 0
-lh8 h8 xsha.xcore.xinput_n.gate 1e12
+lh8 h8 xsha.xcore.xinput_n.xcore.gate 1e12
 vh9 h9 0 0
-lh9 h9 xsha.xs4.gate 1e12
+lh9 h9 xsha.xs4.xcore.gate 1e12
 vh10 h10 0 0
-lh10 h10 xsha.xs5.gate 1e12
+lh10 h10 xsha.xs5.xcore.gate 1e12
 vh11 h11 0 0
-lh11 h11 xsha.xcmfb.xs1p.gate 1e12
+lh11 h11 xsha.xcmfb.xs1p.xcore.gate 1e12
 vh12 h12 0 0
-lh12 h12 xsha.xcmfb.xs2p.gate 1e12
+lh12 h12 xsha.xcmfb.xs2p.xcore.gate 1e12
 vh13 h13 0 0
-lh13 h13 xsha.xcmfb.xs1n.gate 1e12
+lh13 h13 xsha.xcmfb.xs1n.xcore.gate 1e12
 vh14 h14 0 0
-lh14 h14 xsha.xcmfb.xs2n.gate 1e12
+lh14 h14 xsha.xcmfb.xs2n.xcore.gate 1e12
 
 .control
-save v(vddd) v(sb) v(outp) v(outn) v(xsha.xp) v(xsha.xn) v(xsha.cmc) v(xsha.xs3p.gate) v(xsha.xs3n.gate) v(xsha.xcmfb.xs3p.gate) v(xsha.xcmfb.xs4p.gate) v(xsha.xcmfb.xs3n.gate) v(xsha.xcmfb.xs4n.gate) v(xsha.xcore.xinput_p.gate) v(xsha.xcore.xinput_n.gate) v(xsha.xs4.gate) v(xsha.xs5.gate) v(xsha.xcmfb.xs1p.gate) v(xsha.xcmfb.xs2p.gate) v(xsha.xcmfb.xs1n.gate) v(xsha.xcmfb.xs2n.gate)
+save v(vddd) v(sb) v(outp) v(outn) v(xsha.xp) v(xsha.xn) v(xsha.cmc) v(xsha.xs3p.xcore.gate) v(xsha.xs3n.xcore.gate) v(xsha.xcmfb.xs3p.xcore.gate) v(xsha.xcmfb.xs4p.gate) v(xsha.xcmfb.xs3n.xcore.gate) v(xsha.xcmfb.xs4n.gate) v(xsha.xcore.xinput_p.xcore.gate) v(xsha.xcore.xinput_n.xcore.gate) v(xsha.xs4.xcore.gate) v(xsha.xs5.xcore.gate) v(xsha.xcmfb.xs1p.xcore.gate) v(xsha.xcmfb.xs2p.xcore.gate) v(xsha.xcmfb.xs1n.xcore.gate) v(xsha.xcmfb.xs2n.xcore.gate)
 tran 1n 1310n uic
 
 * TRACK STEADY STATE
@@ -84,14 +84,14 @@ meas tran ty find v(xsha.xn) at=1000n
 meas tran tc find v(xsha.cmc) at=1000n
 meas tran touta find v(outp) at=1000n
 meas tran toutb find v(outn) at=1000n
-meas tran t7 find v(xsha.xcore.xinput_p.gate) at=1000n
-meas tran t8 find v(xsha.xcore.xinput_n.gate) at=1000n
-meas tran t9 find v(xsha.xs4.gate) at=1000n
-meas tran t10 find v(xsha.xs5.gate) at=1000n
-meas tran t11 find v(xsha.xcmfb.xs1p.gate) at=1000n
-meas tran t12 find v(xsha.xcmfb.xs2p.gate) at=1000n
-meas tran t13 find v(xsha.xcmfb.xs1n.gate) at=1000n
-meas tran t14 find v(xsha.xcmfb.xs2n.gate) at=1000n
+meas tran t7 find v(xsha.xcore.xinput_p.xcore.gate) at=1000n
+meas tran t8 find v(xsha.xcore.xinput_n.xcore.gate) at=1000n
+meas tran t9 find v(xsha.xs4.xcore.gate) at=1000n
+meas tran t10 find v(xsha.xs5.xcore.gate) at=1000n
+meas tran t11 find v(xsha.xcmfb.xs1p.xcore.gate) at=1000n
+meas tran t12 find v(xsha.xcmfb.xs2p.xcore.gate) at=1000n
+meas tran t13 find v(xsha.xcmfb.xs1n.xcore.gate) at=1000n
+meas tran t14 find v(xsha.xcmfb.xs2n.xcore.gate) at=1000n
 
 * HOLD STEADY STATE
 meas tran hx find v(xsha.xp) at=1300n
@@ -99,11 +99,11 @@ meas tran hy find v(xsha.xn) at=1300n
 meas tran hc find v(xsha.cmc) at=1300n
 meas tran houta find v(outp) at=1300n
 meas tran houtb find v(outn) at=1300n
-meas tran h1 find v(xsha.xs3p.gate) at=1300n
-meas tran h2 find v(xsha.xs3n.gate) at=1300n
-meas tran h3 find v(xsha.xcmfb.xs3p.gate) at=1300n
+meas tran h1 find v(xsha.xs3p.xcore.gate) at=1300n
+meas tran h2 find v(xsha.xs3n.xcore.gate) at=1300n
+meas tran h3 find v(xsha.xcmfb.xs3p.xcore.gate) at=1300n
 meas tran h4 find v(xsha.xcmfb.xs4p.gate) at=1300n
-meas tran h5 find v(xsha.xcmfb.xs3n.gate) at=1300n
+meas tran h5 find v(xsha.xcmfb.xs3n.xcore.gate) at=1300n
 meas tran h6 find v(xsha.xcmfb.xs4n.gate) at=1300n
 
 * TRACK PHASE

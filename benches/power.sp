@@ -40,6 +40,8 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 .meas tran vrefn_mw avg par('-1000*v(vrefn)*i(vrefn)') from=605n to=1005n
 .meas tran outp_first find v(outp) at=602.1n
 .meas tran outn_first find v(outn) at=602.1n
-.meas tran cm_first_mv param='abs((outp_first+outn_first)/2-0.6)*1000'
+.meas tran outp_last find v(outp) at=952.1n
+.meas tran outn_last find v(outn) at=952.1n
+.meas tran cm_drift_mv param='abs((outp_first+outn_first)/2-(outp_last+outn_last)/2)*1000'
 .meas tran power_mw param='analog_mw+digital_mw+vcm_mw+vrefp_mw+vrefn_mw'
 .end

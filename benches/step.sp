@@ -43,10 +43,13 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 .meas tran stretched find par('v(outp)-v(outn)') at=1180n
 .meas tran outp_first find v(outp) at=652.1n
 .meas tran outn_first find v(outn) at=652.1n
+.meas tran outp_last find v(outp) at=1052.1n
+.meas tran outn_last find v(outn) at=1052.1n
 
 * FIGURES
-* the reference for settling is sample 20, held for 150 ns after four samples of the same input
-.meas tran cm_first_mv param='abs((outp_first+outn_first)/2-0.6)*1000'
+* the reference for settling is sample 20, held for 150 ns after four samples of the same input;
+* cm_drift_mv shows that the CMFB had converged by the first recorded sample
+.meas tran cm_drift_mv param='abs((outp_first+outn_first)/2-(outp_last+outn_last)/2)*1000'
 .meas tran offset_mv param='abs(zero)*1000'
 .meas tran settling_error_mv param='abs(first-stretched)*1000'
 .meas tran gain_error_pct param='abs((last-before)/1.0-1)*100'

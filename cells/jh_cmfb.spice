@@ -18,8 +18,9 @@ xs1n vcm tn p1 vdd vss jh_bootsw w=1u
 xs2n vbl bn p1 vdd vss jh_bootsw w=1u
 
 * SHARE DURING HOLD
+* bp, bn and cmc all float, so the switches onto cmc charge their wells from vbl
 xs3p outp tp p2 vdd vss jh_bootsw w=1u
-xs4p cmc bp p2 vdd vss jh_bootsw w=1u
+xs4p cmc bp vbl vbl p2 vdd vss jh_bootcore w=1u
 xs3n outn tn p2 vdd vss jh_bootsw w=1u
-xs4n cmc bn p2 vdd vss jh_bootsw w=1u
+xs4n cmc bn vbl vbl p2 vdd vss jh_bootcore w=1u
 .ends jh_cmfb

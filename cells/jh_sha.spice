@@ -37,4 +37,8 @@ xwon outn vss cparasitic c=40f
 xwfp o1p vss cparasitic c=10f
 xwfn o1n vss cparasitic c=10f
 xwcm cmc vss cparasitic c=10f
+
+* S1 drain to source coupling of the interleaved fingers, until the core is extracted
+xwcp inp ap cparasitic c=3f
+xwcn inn an cparasitic c=3f
 .ends jh_sha

@@ -9,7 +9,7 @@ Xsegment3 tap_mid tap_low vss rsil w=2u l=143u
 Xsegment4 tap_low vrefn vss rsil w=2u l=143u
 
 * ZERO INPUT
-Xshort_p tap_mid ap en_short vdd vss jh_bootsw w=3u ; 300 to 500 ohm
+Xshort_p tap_mid ap en_short vdd vss jh_bootsw w=3u ; 220 to 460 ohm over the corners
 Xshort_n tap_mid an en_short vdd vss jh_bootsw w=3u
 
 * POSITIVE STEP

@@ -1,0 +1,36 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures come from the schematic at the typical corner unless a corner is named.
+
+First-stage gain below target
+-----------------------------
+
+The folded-cascode first stage gave 42 dB instead of the 50 dB or more that we planned for, and the amplifier reached 62.6 dB in the hold loop.
+
+- Cause: the NMOS fold sink sat 25 mV above its saturation voltage and the 0.25 um cascode had an intrinsic gain near 15, so the bottom side limited the output resistance to about 70 kohm.
+- Fix: the cascode bias was set to 0.70 V, which leaves 0.30 V across the sink. The cascodes went to 0.5 um (NMOS) and 0.4 um (PMOS), and the output drivers to 0.5 um, which raises the first-stage level to 0.56 V and gives the cascode room. The loop gain is now 65 dB in the loop bench. Longer cascodes gained little, because the PSP cascode stays near an intrinsic gain of 18 at these currents.
+
+Output common mode 100 mV high
+------------------------------
+
+The held output common mode settled at 0.70 V instead of 0.60 V, and the amplifier input common mode followed it up by the same amount.
+
+- Cause: a bootstrapped switch charges its bottom plate and isolated p-well from its input terminal at every turn-on and dumps that charge to ground at turn-off. On the CMFB share switch whose input is the control node, this removes about 17 fF times 0.66 V from a node that holds only 250 fF of sense capacitance, every cycle. The CMFB settles where its refresh charge cancels that loss.
+- Fix: see the CMFB section of jh_cmfb, where the switch on the control node is referenced to a driven node.
+
+Whole-circuit operating point
+-----------------------------
+
+The operating point of the whole SHA converges only by source stepping, and ngspice falls back to a transient operating point in the benches.
+
+- Cause: X, the CMFB control node and the bootstrapped gates touch only capacitors and gates, and the clock generator holds a sense loop.
+- Fix: every transient bench starts from the zero state (``uic``) with the supplies at their final values, and records after the wake-up cycles. The start-up bench shows that the bias leaves the zero state on its own. The loop and noise benches pin the floating nodes through inductors for their own operating point (DR2).
+
+Simulation time
+---------------
+
+A transient of the whole SHA took 160 s of CPU time for each microsecond at ``reltol=1e-4`` with a 0.1 ns maximum step, so the SFDR record would have taken 9 minutes.
+
+- Cause: most of the time goes into the PSP model loads of about 560 devices, and the default maximum step followed the 0.1 ns print step.
+- Fix: the benches print at 1 ns and the configuration uses ``reltol=1e-3``. At typ the SFDR moved from 96.4 dB to 100.6 dB and the SNDR from 95.2 dB to 89.2 dB, both far above the 66 dB row, and the settling and gain figures moved by less than 2 uV and 0.001 %.

@@ -1,0 +1,69 @@
+# Jiahold
+
+Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline converter in IHP SG13G2. It is a fully differential flip-around SHA on sg13_lv devices at 1.2 V (1.08 V to 1.32 V, -40 C to 125 C). It samples a 1.0 Vpp differential input with gate-bootstrapped switches onto 2 pF per side, and holds it for the next stage, which loads each output with 1 pF. A test mode connects the sampling capacitors to an rsil divider, so a production tester can read offset and gain from three DC levels.
+
+## Block diagram
+
+```
+            S1 (bootstrapped)     Cs 2 pF             +-------------+
+  INP --o---/ ---------------o A+ ----||---- X+ --o---|-           +|--o-- OUTP
+        |                    |                    |   |   jh_ota    |  |
+        |   jh_testin taps --+       S2 to VCMI --+   |  2 stages,  |  |
+        |   (rsil divider)   |                    |   |  Miller     |  |
+  INN --o---/ ---------------o A- ----||---- X- --o---|+           -|--o-- OUTN
+                             |                        +-------------+  |
+                             +------------ S3 (hold) ------------------+
+                                  S4 shorts OUTP-OUTN, S5 the first stage, in track
+  jh_cmfb: switched-capacitor CMFB on OUTP/OUTN      jh_bias: constant-gm bias, VCMI
+  jh_clkgen: non-overlapping track, early-track and hold phases from kit cells
+```
+
+## Results
+
+Figures from the schematic (with junction areas and estimated wire loads), all transistors. The run is named beside each figure.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Cell | File | Function |
+|---|---|---|
+| jh_bootsw | cells/jh_bootsw.spice | constant-Vgs NMOS switch in an isolated p-well |
+| jh_core | cells/jh_core.spice | two input switches S1 and the two 16-unit Cs arrays |
+| jh_ota | cells/jh_ota.spice | folded-cascode first stage, common-source second stage, Miller capacitor with rsil nulling resistor |
+| jh_cmfb | cells/jh_cmfb.spice | switched-capacitor common-mode feedback |
+| jh_bias | cells/jh_bias.spice | constant-gm bias with start-up, cascode biases, CMFB reference and VCMI |
+| jh_testin | cells/jh_testin.spice | four 500 ohm rsil segments and six bootstrapped tap switches |
+| jh_clkgen | cells/jh_clkgen.spice | clock phases and test gating from kit standard cells |
+| jh_sha | cells/jh_sha.spice | analog top with S2 to S5 and estimated wire loads |
+
+## Ports of jh_sha
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdda, vddd, vss | supply | 1.2 V, 1.2 V, 0 V | analog supply, clock supply, ground |
+| inp, inn | input | 0.6 V common mode, 1.0 Vpp differential | from a 100 ohm differential source |
+| outp, outn | output | 0.6 V common mode | held output, 1 pF per side |
+| vcm | input | 0.60 V | output common-mode reference |
+| vrefp, vrefn | input | 0.85 V, 0.35 V | test divider references |
+| clk | input | logic | 20 MHz, high tracks, low holds |
+| tm, sel_short, sel_pos, sel_neg | input | logic | test mode and its selection, changed at a falling clk edge |
+
+## Checks
+
+The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 (`tclsh`), GNU make and the sign-off command `signoff`. `signoff` is the project's sign-off and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. While items stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
+
+The test command is
+
+```
+make test
+```
+
+which runs the unit tests of the spectrum script (`tclsh tests/test_spectrum.tcl`), validates every configuration in `signoff/`, and runs `signoff run` on each of them. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`.
+
+CI_TIMES
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, with the test or run that covers each finding
+- doc/design_notes.rst: design failures met so far, with cause and fix
