@@ -17,7 +17,7 @@ Output common mode 100 mV high
 The held output common mode settled at 0.70 V instead of 0.60 V, and the amplifier input common mode followed it up by the same amount.
 
 - Cause: a bootstrapped switch charges its bottom plate and isolated p-well from its input terminal at every turn-on and dumps that charge to ground at turn-off. On the CMFB share switch whose input is the control node, this removes about 17 fF times 0.66 V from a node that holds only 250 fF of sense capacitance, every cycle. The CMFB settles where its refresh charge cancels that loss.
-- Fix: see the CMFB section of jh_cmfb, where the switch on the control node is referenced to a driven node.
+- Fix: the switch cell was split into jh_bootcore, whose bottom-plate followers take their charge from two separate pins, and the jh_bootsw wrapper, which ties them to its own terminals. The two CMFB switches onto the control node feed their followers from vbl, a driven node at the same level. The output common mode at typ moved from 0.706 V to 0.613 V in the step bench. The remaining 13 mV comes from the channel charge of the same switches and is left for now.
 
 Whole-circuit operating point
 -----------------------------
@@ -33,4 +33,20 @@ Simulation time
 A transient of the whole SHA took 160 s of CPU time for each microsecond at ``reltol=1e-4`` with a 0.1 ns maximum step, so the SFDR record would have taken 9 minutes.
 
 - Cause: most of the time goes into the PSP model loads of about 560 devices, and the default maximum step followed the 0.1 ns print step.
-- Fix: the benches print at 1 ns and the configuration uses ``reltol=1e-3``. At typ the SFDR moved from 96.4 dB to 100.6 dB and the SNDR from 95.2 dB to 89.2 dB, both far above the 66 dB row, and the settling and gain figures moved by less than 2 uV and 0.001 %.
+- Fix: the benches print at 1 ns and the configuration uses ``reltol=1e-3 trtol=20``. At typ and ``reltol=1e-3`` the SFDR moved from 96.4 dB to 100.6 dB and the SNDR from 95.2 dB to 89.2 dB against ``reltol=1e-4``, both far above the 66 dB row, and the settling and gain figures moved by less than 2 uV and 0.001 %. ``trtol=20`` took the SFDR run from 4 min 12 s to about 3 min on an idle machine, with SFDR 100.4 dB and SNDR 90.5 dB. ``method=trap`` was faster still (2 min 34 s) but left a numerical floor near -80 dBc, so it was not taken.
+
+Bootstrapped device stress at a coarse time step
+------------------------------------------------
+
+The worst terminal voltages of the S1 and S3 devices, first taken from the SFDR record, read between 1.25 V and 1.48 V at typ depending on the transient tolerances, against the 1.5 V limit. A cell-level run of jh_bootsw with a 5 ps step gave 1.40 V.
+
+- Cause: the peaks last about 100 ps at the edges of the bootstrap drivers, and a 1 ns print step with ``reltol=1e-3`` either misses them or overshoots them.
+- Fix: a separate stress bench runs ten samples of alternating full-scale input with a 10 ps maximum step, and the project rows on Vgs, Vgd, Vds and Vgb take their figures from it. The SFDR bench no longer carries them.
+
+Noise analysis does not start
+-----------------------------
+
+The noise bench reaches the held operating point of the track and hold configurations within 0.25 mV of the transient, but ngspice's ``noise`` command then stops with 'Too many iterations without convergence' at its own operating point.
+
+- Cause: not found. The ``op`` that precedes it converges only by source stepping, and ``noise`` does not show the stepping notes. Pinning the clock phases, the bias lines and the first-stage outputs through further inductors, ``rshunt``, larger ``itl1``, ``noopiter``, an AC value on the input source and a clock generator replaced by inverters (as an experiment only) all left the failure in place. A single bootstrapped switch and a small circuit with an inductor hold run ``noise`` normally.
+- Status: the noise row stays on the pending list with no figure.
