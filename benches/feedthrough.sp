@@ -3,8 +3,8 @@
 .param vdd=1.2 vddd=1.2
 
 * SUPPLIES AND REFERENCES
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+vdda vdda 0 dc {vdd} pwl(0 0 4n {vdd})
+vddd vddd 0 dc {vddd} pwl(0 0 4n {vddd})
 vcm vcms 0 0.6
 rcm vcms vcm 100
 vrefp vrefps 0 0.85

@@ -2,8 +2,8 @@
 .param vdd=1.2 vddd=1.2
 
 * SUPPLIES AND REFERENCES
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+vdda vdda 0 dc {vdd} pwl(0 0 4n {vdd})
+vddd vddd 0 dc {vddd} pwl(0 0 4n {vddd})
 vcm vcms 0 0.6
 rcm vcms vcm 100
 vrefp vrefps 0 0.85
@@ -113,6 +113,8 @@ alter @vhg5[dc] = $&g5_t
 alter @vhg6[dc] = $&g6_t
 
 * HELD OPERATING POINT
+* the held operating point converges at the cold corners only with KLU
+option klu
 op
 let outp_op = v(outp)
 let outn_op = v(outn)

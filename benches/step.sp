@@ -3,8 +3,9 @@
 .param vdd=1.2 vddd=1.2
 
 * SUPPLIES AND REFERENCES
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* the supplies rise in 4 ns from the zero state, before the first clock edge
+vdda vdda 0 dc {vdd} pwl(0 0 4n {vdd})
+vddd vddd 0 dc {vddd} pwl(0 0 4n {vddd})
 vcm vcms 0 0.6
 rcm vcms vcm 100
 vrefp vrefps 0 0.85

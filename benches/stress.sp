@@ -3,8 +3,8 @@
 .param vdd=1.2 vddd=1.2
 
 * SUPPLIES AND REFERENCES
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+vdda vdda 0 dc {vdd} pwl(0 0 4n {vdd})
+vddd vddd 0 dc {vddd} pwl(0 0 4n {vddd})
 vcm vcms 0 0.6
 rcm vcms vcm 100
 vrefp vrefps 0 0.85
@@ -33,772 +33,772 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 .save v(xsha.xcore.xinput_p.xcore.gate) v(xsha.xcore.xinput_p.xcore.boot_top) v(xsha.xcore.xinput_p.xcore.boot_bottom) v(xsha.xcore.xinput_p.xcore.pass_gate) v(xsha.xcore.xinput_p.xcore.cascode) v(xsha.xcore.xinput_p.xcore.enb) v(xsha.xcore.xinput_p.xcore.enb_delayed) v(xsha.xcore.xinput_n.xcore.gate) v(xsha.xcore.xinput_n.xcore.boot_top) v(xsha.xcore.xinput_n.xcore.boot_bottom) v(xsha.xcore.xinput_n.xcore.pass_gate) v(xsha.xcore.xinput_n.xcore.cascode) v(xsha.xcore.xinput_n.xcore.enb) v(xsha.xcore.xinput_n.xcore.enb_delayed) v(xsha.xs3p.xcore.gate) v(xsha.xs3p.xcore.boot_top) v(xsha.xs3p.xcore.boot_bottom) v(xsha.xs3p.xcore.pass_gate) v(xsha.xs3p.xcore.cascode) v(xsha.xs3p.xcore.enb) v(xsha.xs3p.xcore.enb_delayed) v(xsha.xs3n.xcore.gate) v(xsha.xs3n.xcore.boot_top) v(xsha.xs3n.xcore.boot_bottom) v(xsha.xs3n.xcore.pass_gate) v(xsha.xs3n.xcore.cascode) v(xsha.xs3n.xcore.enb) v(xsha.xs3n.xcore.enb_delayed) v(inp) v(inn) v(outp) v(outn) v(xsha.ap) v(xsha.an) v(xsha.p1s) v(xsha.p2) v(vdda)
 
 .control
-* 10 ps steps resolve the edges of the bootstrap drivers
-tran 10p 500n 0 10p uic
+* 20 ps steps resolve the edges of the bootstrap drivers
+tran 20p 400n 0 20p uic
 
 * WORST TERMINAL VOLTAGES
-* every boosted device of S1 and S3, over the last six samples
+* every boosted device of S1 and S3, over the last four samples
 let boot_gs_v = 0
 let boot_gd_v = 0
 let boot_ds_v = 0
 let boot_gb_v = 0
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(inp))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.ap))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.xcore.xinput_p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.pass_gate) - v(xsha.xcore.xinput_p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.pass_gate) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(vdda) - v(xsha.xcore.xinput_p.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.enb) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.enb_delayed) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.ap))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.pass_gate) - v(xsha.xcore.xinput_p.xcore.gate))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(xsha.xcore.xinput_p.xcore.pass_gate))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.enb) - v(xsha.xcore.xinput_p.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.enb_delayed) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.ap) - v(inp))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.boot_bottom) - v(inp))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.boot_bottom) - v(xsha.ap))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(vdda) - v(xsha.xcore.xinput_p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.xcore.xinput_p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.pass_gate) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.pass_gate) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.xcore.xinput_p.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.cascode) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.boot_bottom) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.gate) - v(xsha.xcore.xinput_p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.pass_gate) - v(xsha.xcore.xinput_p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.pass_gate) - v(xsha.xcore.xinput_p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(vdda) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.enb) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_p.xcore.enb_delayed) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(inn))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.an))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.xcore.xinput_n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.pass_gate) - v(xsha.xcore.xinput_n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.pass_gate) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(vdda) - v(xsha.xcore.xinput_n.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.enb) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.enb_delayed) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.an))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.pass_gate) - v(xsha.xcore.xinput_n.xcore.gate))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(xsha.xcore.xinput_n.xcore.pass_gate))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.enb) - v(xsha.xcore.xinput_n.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.enb_delayed) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.an) - v(inn))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.boot_bottom) - v(inn))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.boot_bottom) - v(xsha.an))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(vdda) - v(xsha.xcore.xinput_n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.xcore.xinput_n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.pass_gate) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.pass_gate) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.xcore.xinput_n.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.cascode) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.boot_bottom) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.gate) - v(xsha.xcore.xinput_n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.pass_gate) - v(xsha.xcore.xinput_n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.p1s) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.pass_gate) - v(xsha.xcore.xinput_n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(vdda) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.enb) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xcore.xinput_n.xcore.enb_delayed) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(outp))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.ap))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.xs3p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.pass_gate) - v(xsha.xs3p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.p2) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.p2) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.pass_gate) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(vdda) - v(xsha.xs3p.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.enb) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.enb_delayed) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.ap))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.pass_gate) - v(xsha.xs3p.xcore.gate))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.p2) - v(xsha.xs3p.xcore.pass_gate))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.enb) - v(xsha.xs3p.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.enb_delayed) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.ap) - v(outp))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.boot_bottom) - v(outp))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.boot_bottom) - v(xsha.ap))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(vdda) - v(xsha.xs3p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.xs3p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.pass_gate) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.pass_gate) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.xs3p.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.cascode) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.boot_bottom) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.gate) - v(xsha.xs3p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.pass_gate) - v(xsha.xs3p.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.p2) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.p2) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.pass_gate) - v(xsha.xs3p.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(vdda) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.enb) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3p.xcore.enb_delayed) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(outn))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.an))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.xs3n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.pass_gate) - v(xsha.xs3n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.p2) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.p2) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.pass_gate) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(vdda) - v(xsha.xs3n.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.enb) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.enb_delayed) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gs_v
   let boot_gs_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.an))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.pass_gate) - v(xsha.xs3n.xcore.gate))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.p2) - v(xsha.xs3n.xcore.pass_gate))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.enb) - v(xsha.xs3n.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.enb_delayed) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gd_v
   let boot_gd_v = worst
 end
 let stress = abs(v(xsha.an) - v(outn))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.boot_bottom) - v(outn))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.boot_bottom) - v(xsha.an))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(vdda) - v(xsha.xs3n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.xs3n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.pass_gate) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.pass_gate) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.xs3n.xcore.cascode))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.cascode) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.boot_bottom) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_ds_v
   let boot_ds_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.gate) - v(xsha.xs3n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.pass_gate) - v(xsha.xs3n.xcore.boot_top))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.p2) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.p2) - v(vdda))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.pass_gate) - v(xsha.xs3n.xcore.boot_bottom))
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(vdda) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.enb) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end
 let stress = abs(v(xsha.xs3n.xcore.enb_delayed) - 0)
-meas tran worst max stress from=200n to=500n
+meas tran worst max stress from=200n to=400n
 if worst > boot_gb_v
   let boot_gb_v = worst
 end

@@ -9,8 +9,8 @@ xm2 f1n inn ts ts sg13_lv_pmos w=80u l=0.25u ng=8
 
 * FOLDING BRANCHES
 * fold sinks take the tail plus the cascode current, so slewing never starves a branch
-xmsp f1p ncm vss vss sg13_lv_nmos w=20u l=0.5u ng=4          ; 270 uA, long for low noise gm
-xmsn f1n ncm vss vss sg13_lv_nmos w=20u l=0.5u ng=4
+xmsp f1p ncm vss vss sg13_lv_nmos w=40u l=1u ng=8            ; 270 uA, area sets most of the input offset
+xmsn f1n ncm vss vss sg13_lv_nmos w=40u l=1u ng=8
 xmncp o1p vbnc f1p vss sg13_lv_nmos w=30u l=0.5u ng=4        ; cascode, 0.25 V across it
 xmncn o1n vbnc f1n vss sg13_lv_nmos w=30u l=0.5u ng=4
 xmpcp o1p vbpc dp vdd sg13_lv_pmos w=48u l=0.4u ng=8         ; cascode
@@ -25,7 +25,7 @@ xmep e o1p vss vss sg13_lv_nmos w=0.8u l=0.5u
 xmen e o1n vss vss sg13_lv_nmos w=0.8u l=0.5u
 xmed e e vdd vdd sg13_lv_pmos w=4u l=0.5u                    ; diode
 xmem ncm e vdd vdd sg13_lv_pmos w=4u l=0.5u                  ; mirror 1:1
-xmnd ncm ncm vss vss sg13_lv_nmos w=3u l=0.5u                ; sinks are 6.7 times this diode
+xmnd ncm ncm vss vss sg13_lv_nmos w=6u l=1u                  ; sinks are 6.7 times this diode
 
 * OUTPUT STAGE
 xmdp outp o1p vss vss sg13_lv_nmos w=20u l=0.5u ng=4         ; 550 uA, gm 3.6 mS, long for gain

@@ -25,7 +25,15 @@ Whole-circuit operating point
 The operating point of the whole SHA converges only by source stepping, and ngspice falls back to a transient operating point in the benches.
 
 - Cause: X, the CMFB control node and the bootstrapped gates touch only capacitors and gates, and the clock generator holds a sense loop.
-- Fix: every transient bench starts from the zero state (``uic``) with the supplies at their final values, and records after the wake-up cycles. The start-up bench shows that the bias leaves the zero state on its own. The loop and noise benches pin the floating nodes through inductors for their own operating point (DR2).
+- Fix: every transient bench starts from the zero state (``uic``), and records after the wake-up cycles. The start-up bench shows that the bias leaves the zero state on its own. The loop and noise benches pin the floating nodes through inductors for their own operating point (DR2), and the loop bench switches ngspice to KLU for that operating point, which otherwise fails at slow_cold and fast_cold.
+
+Timestep too small in the isolbox diodes
+----------------------------------------
+
+Some runs stopped with 'Timestep too small' in the p-well diodes of the kit's isolbox under a bootstrapped switch. With ``trtol=20`` in the first whole run, one SFDR run (slow_hot, 2.4 us in) and one feedthrough run (typ, 1.7 us in) stopped mid-record, and 3 of the 30 mismatch samples stopped at the first turn-on, 6.2 ns in. With the supplies stepped at time zero, the loop bench stopped the same way at 7 ns at fast_cold.
+
+- Cause: not traced to the device. The isolbox diode models put 500 kohm in series with a junction that has no capacitance of its own, and the zero state leaves the bootstrap capacitors uncharged at the first edge.
+- Fix: ``trtol`` is back at its default, which ran the failing mismatch sample past its first edge, and the supplies rise in 4 ns from zero, before the first clock edge at 5 ns, which ran the loop bench at fast_cold.
 
 Simulation time
 ---------------
@@ -33,7 +41,7 @@ Simulation time
 A transient of the whole SHA took 160 s of CPU time for each microsecond at ``reltol=1e-4`` with a 0.1 ns maximum step, so the SFDR record would have taken 9 minutes.
 
 - Cause: most of the time goes into the PSP model loads of about 560 devices, and the default maximum step followed the 0.1 ns print step.
-- Fix: the benches print at 1 ns and the configuration uses ``reltol=1e-3 trtol=20``. At typ and ``reltol=1e-3`` the SFDR moved from 96.4 dB to 100.6 dB and the SNDR from 95.2 dB to 89.2 dB against ``reltol=1e-4``, both far above the 66 dB row, and the settling and gain figures moved by less than 2 uV and 0.001 %. ``trtol=20`` took the SFDR run from 4 min 12 s to about 3 min on an idle machine, with SFDR 100.4 dB and SNDR 90.5 dB. ``method=trap`` was faster still (2 min 34 s) but left a numerical floor near -80 dBc, so it was not taken.
+- Fix: the benches print at 1 ns and the configuration uses ``reltol=1e-3``. At typ and ``reltol=1e-3`` the SFDR moved from 96.4 dB to 100.6 dB and the SNDR from 95.2 dB to 89.2 dB against ``reltol=1e-4``, both far above the 66 dB row, and the settling and gain figures moved by less than 2 uV and 0.001 %. The SFDR run then takes 4 min 12 s on an idle machine, over the 3 min aim. ``trtol=20`` brought it to about 3 min with SFDR 100.4 dB and SNDR 90.5 dB, but it brought on the isolbox failures above, so it was dropped. ``method=trap`` was faster still (2 min 34 s) but left a numerical floor near -80 dBc.
 
 Bootstrapped device stress at a coarse time step
 ------------------------------------------------

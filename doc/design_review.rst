@@ -21,12 +21,12 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - In hold, X and the CMFB node touch only capacitors and gates, so a plain operating point puts them where leakage balances and the loop and noise rows measure another circuit.
      - serious
      - The loop and noise benches run the switched circuit to steady state first, then hold X, the CMFB node and the bootstrapped gates at the transient's values through inductors (noiseless DC paths) for the operating point.
-     - loop and noise benches, which print the operating point beside the transient's values and fail beyond 10 mV.
+     - loop bench, which prints the held operating point beside the transient's values, with the project row ``loop_operating_point`` at 10 mV. The noise bench prints the same comparison, but its ``noise`` analysis does not run yet (pending).
    * - DR3
      - With no differential feedback during track, the first stage rails on its own offset and the recovery costs about 10 ns of the hold phase at slow_hot.
      - serious
      - S5 shorts the first-stage outputs during track and opens with S4.
-     - Project row ``settling_mismatch`` (step bench over 30 mismatch samples at typ). The recorded worst-seed run at slow_hot is not made yet.
+     - Project row ``settling_mismatch``, the settling figure of the offset runs over 30 mismatch samples at typ. The recorded worst-seed run at slow_hot is not made yet.
    * - DR4
      - A model with switch nonlinearity as its only distortion reads about 100 dB SFDR, against the transistors' figure set by the amplifier.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - A bootstrapped gate reaches about 2.1 V at fast_cold, over the kit's 1.6 V gate-bulk limit with the body at ground.
      - moderate
      - Every bootstrapped switch sits in an isolated p-well with its body tied to the input side while on.
-     - Project rows on the worst Vgs, Vgd, Vds and Vgb of the bootstrapped devices, printed by the sfdr bench at every corner.
+     - Project rows ``boot_vgs``, ``boot_vgd``, ``boot_vds`` and ``boot_vgb`` from the stress bench at every corner, which steps the input by full scale every sample with a 20 ps time step. The SFDR record at a 1 ns step could not resolve the edge peaks.
    * - DR8
      - The switched-capacitor CMFB converges slowly after power-up, so a short run records during convergence.
      - moderate
-     - The refresh capacitor equals the sense capacitor, and transient benches record after 30 wake-up cycles.
-     - Each transient bench prints ``cm_first_mv``, the output common-mode error at its first recorded sample.
+     - The refresh capacitor equals the sense capacitor, so an error halves every cycle, and transient benches record after 8 to 12 wake-up cycles.
+     - Each transient bench prints ``cm_drift_mv``, the output common mode at its first recorded sample against its last one.
    * - DR9
      - Small mV figures are refused by signoff as unit slips.
      - moderate
@@ -61,11 +61,11 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - 2kT/Cs understates the sampled noise, which is 2kT/(beta Cs) at the output.
      - minor
      - The budget uses 2kT/(beta Cs).
-     - noise bench, which prints the sampled and hold-phase parts beside the total.
+     - noise bench, which is written to print the sampled and hold-phase parts beside the total. Its ``noise`` analysis does not start yet, so the row is pending.
    * - R1
      - S4 resets the output, so a step can act only through charge left on Cs by the previous sample. A settling figure taken against a stretched hold of the same sample cannot see it.
      - serious
-     - The reference is a stretched hold after the new input has been sampled for five cycles, and the figure is the first sample after the step at 22 ns against it.
+     - The reference is a stretched hold of the fifth sample of the new input, and the figure is the first sample after the step, at 22 ns, against it.
      - step bench (settling_error_mv).
    * - R2
      - A 1 us supply ramp couples enough current through gate capacitance to start a bias whose start-up circuit does not work. On a slow board ramp such a bias stays at zero current.
