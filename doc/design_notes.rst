@@ -58,3 +58,11 @@ The noise bench reaches the held operating point of the track and hold configura
 
 - Cause: not found. The ``op`` that precedes it converges only by source stepping, and ``noise`` does not show the stepping notes. Pinning the clock phases, the bias lines and the first-stage outputs through further inductors, ``rshunt``, larger ``itl1``, ``noopiter``, an AC value on the input source and a clock generator replaced by inverters (as an experiment only) all left the failure in place. A single bootstrapped switch and a small circuit with an inductor hold run ``noise`` normally.
 - Status: the noise row stays on the pending list with no figure.
+
+Offset over the mismatch samples
+--------------------------------
+
+The first whole run gave an offset of 7.5 mV on one of the 30 mismatch samples at typ, against the 6 mV row, with a spread of about 2.2 mV (one sigma) across the samples.
+
+- Cause: the NMOS fold sinks (20 um by 0.5 um) carry the tail current plus the cascode current, so their gm is larger than that of the input pair, and their threshold mismatch of about 1.2 mV each reaches the input almost unscaled.
+- Fix: the sinks went to 40 um by 1 um (and their diode in the first-stage common-mode loop to 6 um by 1 um), which keeps their current density and halves their mismatch. The 30 samples then read at most 4.56 mV, with a spread of 1.48 mV, and the phase margin at fast_cold went from 63.8 to 65.3 degrees.

@@ -20,9 +20,32 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Results
 
-Figures from the schematic (with junction areas and estimated wire loads), all transistors. The run is named beside each figure.
+Every figure below comes from the schematic, simulated at transistor level with junction areas and estimated wire loads. The run is `signoff run signoff/jiahold.toml` of 2026-12-20 at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The worst corner is given.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 76.9 dB (100.8 dB at typ) | slow_hot |
+| Settling error 22 ns into hold, 1.0 V step | at most 0.5 mV | 0.185 mV | slow_hot |
+| Noise at 125 C, an estimate from .noise | at most 200 uV rms | not measured, see below | |
+| Differential loop phase margin | at least 60 deg | 65.3 deg | fast_cold |
+| CMFB loop phase margin | at least 45 deg | 109.3 deg | fast_cold |
+| Offset, 30 mismatch samples | at most 6 mV | 4.56 mV (sigma of the magnitude 1.03 mV) | typ, sample 11 |
+| Power at 1.2 V, 20 MS/s | at most 8.5 mW | 2.55 mW | typ |
+| Test-mode feedthrough, worst of SHORT, POS, NEG | at most -60 dBc | -76.1 dBc | slow_hot |
+| Gain error at typ | at most 0.5 % | 0.053 % | typ |
+| Gain error at every corner | at most 1 % | 0.133 % | slow_hot |
+| Bias start-up after a 1 us supply ramp | at most 2 us | 0.888 us | slow_cold |
+
+Rows of our own, outside the specification:
+
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| Settling error over 30 mismatch samples | at most 0.5 mV | 0.011 mV | typ |
+| Worst Vgs, Vgd, Vds of the boosted devices of S1 and S3 | at most 1.5 V | 1.356, 1.376, 1.352 V | fast_cold, fast_cold, slow_cold |
+| Worst Vgb of the same devices | at most 1.6 V | 1.357 V | fast_cold |
+| Held operating point of the loop bench against the transient | at most 10 mV | 0.014 mV | slow_hot |
+
+The noise row has no figure yet, because ngspice's `noise` analysis stops at its own operating point of the whole SHA (doc/design_notes.rst). The testmode, model, sequencer and flow rows wait for parts that are not built yet, and the core is not drawn, so the SFDR row is met on the schematic and not yet on the extracted core. All of these stand in `signoff/pending`.
 
 ## Blocks
 
@@ -61,7 +84,7 @@ make test
 
 which runs the unit tests of the spectrum script (`tclsh tests/test_spectrum.tcl`), validates every configuration in `signoff/`, and runs `signoff run` on each of them. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`.
 
-CI_TIMES
+The whole `signoff run signoff/jiahold.toml` took 13 min 37 s on 8 cores (106 min of CPU time). The SFDR transient takes 4 min 12 s at one corner on an otherwise idle machine and about 5 min inside the whole run, over the 3 min that we aim for (doc/design_notes.rst). These are benchmarks, not timed tests.
 
 ## Documents
 
