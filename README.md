@@ -84,7 +84,7 @@ make test
 
 which runs the unit tests of the spectrum script (`tclsh tests/test_spectrum.tcl`), validates every configuration in `signoff/`, and runs `signoff run` on each of them. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`.
 
-The whole `signoff run signoff/jiahold.toml` took 13 min 37 s on 8 cores (106 min of CPU time). The SFDR transient takes 4 min 12 s at one corner on an otherwise idle machine and about 5 min inside the whole run, over the 3 min that we aim for (doc/design_notes.rst). These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone with an empty HOME took 10 min 43 s on 8 cores (83 min of CPU time), nearly all of it in `signoff run`. The whole `signoff run signoff/jiahold.toml` behind the table above took 13 min 37 s while other work shared the machine. The SFDR transient takes 4 min 12 s at one corner on an otherwise idle machine and about 5 min inside the whole run, over the 3 min that we aim for (doc/design_notes.rst). These are benchmarks, not timed tests.
 
 ## Documents
 
