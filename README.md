@@ -51,7 +51,8 @@ The noise row has no figure yet, because ngspice's `noise` analysis stops at its
 
 | Cell | File | Function |
 |---|---|---|
-| jh_bootsw | cells/jh_bootsw.spice | constant-Vgs NMOS switch in an isolated p-well |
+| jh_bootcore | cells/jh_bootcore.spice | constant-Vgs NMOS switch in an isolated p-well, with the bottom-plate followers on their own pins |
+| jh_bootsw | cells/jh_bootsw.spice | jh_bootcore with its followers on its own terminals, for every switch but the two CMFB switches onto the control node |
 | jh_core | cells/jh_core.spice | two input switches S1 and the two 16-unit Cs arrays |
 | jh_ota | cells/jh_ota.spice | folded-cascode first stage, common-source second stage, Miller capacitor with rsil nulling resistor |
 | jh_cmfb | cells/jh_cmfb.spice | switched-capacitor common-mode feedback |
