@@ -21,7 +21,7 @@ rclk clks clk 50
 xtlo tlo vddd 0 sg13g2_tielo
 
 * INPUT AT THE COMMON MODE
-vin ins 0 0.6
+vin ins 0 dc 0.6 ac 1
 rinp ins inp 50
 rinn ins inn 50
 
@@ -37,140 +37,135 @@ esa sa 0 xsha.ap xsha.an 1
 esb sb sa xsha.xp xsha.xn -1.175
 
 * OPERATING-POINT HOLDS
-* open through the transient (uic), short for each operating point
-vhx hx 0 0
-lhx hx xsha.xp 1e12
-vhy hy 0 0
-lhy hy xsha.xn 1e12
-vhc hc 0 0
-lhc hc xsha.cmc 1e12
-vh1 h1 0 0
-lh1 h1 xsha.xs3p.xcore.gate 1e12
-vh2 h2 0 0
-lh2 h2 xsha.xs3n.xcore.gate 1e12
-vh3 h3 0 0
-lh3 h3 xsha.xcmfb.xs3p.xcore.gate 1e12
-vh4 h4 0 0
-lh4 h4 xsha.xcmfb.xs4p.gate 1e12
-vh5 h5 0 0
-lh5 h5 xsha.xcmfb.xs3n.xcore.gate 1e12
-vh6 h6 0 0
-lh6 h6 xsha.xcmfb.xs4n.gate 1e12
-vh7 h7 0 0
-lh7 h7 xsha.xcore.xinput_p.xcore.gate 1e12
-vh8 h8 0 0
-lh8 h8 xsha.xcore.xinput_n.xcore.gate 1e12
-vh9 h9 0 0
-lh9 h9 xsha.xs4.xcore.gate 1e12
-vh10 h10 0 0
-lh10 h10 xsha.xs5.xcore.gate 1e12
-vh11 h11 0 0
-lh11 h11 xsha.xcmfb.xs1p.xcore.gate 1e12
-vh12 h12 0 0
-lh12 h12 xsha.xcmfb.xs2p.xcore.gate 1e12
-vh13 h13 0 0
-lh13 h13 xsha.xcmfb.xs1n.xcore.gate 1e12
-vh14 h14 0 0
-lh14 h14 xsha.xcmfb.xs2n.xcore.gate 1e12
+* A holder carries no current through the transient (uic). For each operating point it
+* pins its node to the transient's level, or is released through its series resistor.
+* The inductor keeps it out of the noise runs, which start at 1 kHz.
+.subckt held node
+vset set 0 0
+rset set choke 1m noisy=0
+lhold choke node 1e12
+esense sense 0 node 0 1
+.ends held
+xhold_xp xsha.xp held
+xhold_xn xsha.xn held
+xhold_cmc xsha.cmc held
+xhold_s1p xsha.xcore.xinput_p.xcore.gate held
+xhold_s1n xsha.xcore.xinput_n.xcore.gate held
+xhold_s3p xsha.xs3p.xcore.gate held
+xhold_s3n xsha.xs3n.xcore.gate held
+xhold_s4 xsha.xs4.xcore.gate held
+xhold_s5 xsha.xs5.xcore.gate held
+xhold_refresh_vcm_p xsha.xcmfb.xs1p.xcore.gate held
+xhold_refresh_vbl_p xsha.xcmfb.xs2p.xcore.gate held
+xhold_refresh_vcm_n xsha.xcmfb.xs1n.xcore.gate held
+xhold_refresh_vbl_n xsha.xcmfb.xs2n.xcore.gate held
+xhold_share_out_p xsha.xcmfb.xs3p.xcore.gate held
+xhold_share_cmc_p xsha.xcmfb.xs4p.gate held
+xhold_share_out_n xsha.xcmfb.xs3n.xcore.gate held
+xhold_share_cmc_n xsha.xcmfb.xs4n.gate held
+xhold_p1 xsha.p1 held
+xhold_p1e xsha.p1e held
+xhold_p1s xsha.p1s held
+xhold_p2 xsha.p2 held
+xhold_pt_short xsha.pt_short held
+xhold_pt_pos xsha.pt_pos held
+xhold_pt_neg xsha.pt_neg held
+xhold_tm_latch xsha.xclk.xtm_latch.qint held
+xhold_short_latch xsha.xclk.xshort_latch.qint held
+xhold_pos_latch xsha.xclk.xpos_latch.qint held
+xhold_neg_latch xsha.xclk.xneg_latch.qint held
 
 .control
-save v(vddd) v(sb) v(outp) v(outn) v(xsha.xp) v(xsha.xn) v(xsha.cmc) v(xsha.xs3p.xcore.gate) v(xsha.xs3n.xcore.gate) v(xsha.xcmfb.xs3p.xcore.gate) v(xsha.xcmfb.xs4p.gate) v(xsha.xcmfb.xs3n.xcore.gate) v(xsha.xcmfb.xs4n.gate) v(xsha.xcore.xinput_p.xcore.gate) v(xsha.xcore.xinput_n.xcore.gate) v(xsha.xs4.xcore.gate) v(xsha.xs5.xcore.gate) v(xsha.xcmfb.xs1p.xcore.gate) v(xsha.xcmfb.xs2p.xcore.gate) v(xsha.xcmfb.xs1n.xcore.gate) v(xsha.xcmfb.xs2n.xcore.gate)
+* FLOATING NODES
+* The clock phases and mode latches are pinned as well, because a plain operating point
+* leaves the latches metastable. A pinned node that a phase drives can pull the operating
+* point elsewhere, so each phase releases the holders of its driven nodes.
+set both = ( cmc p1 p1e p1s p2 pt_short pt_pos pt_neg tm_latch short_latch pos_latch neg_latch )
+set track_only = ( s1p s1n s4 s5 refresh_vcm_p refresh_vbl_p refresh_vcm_n refresh_vbl_n )
+set hold_only = ( xp xn s3p s3n share_out_p share_cmc_p share_out_n share_cmc_n )
+set free = ( outp outn xsha.o1p xsha.o1n xsha.ap xsha.an xsha.vcmi xsha.vbl )
+
+save clks $free
+foreach name $both $track_only $hold_only
+  save xhold_{$name}.sense
+end
 tran 1n 1310n uic
+delete all
 
-* TRACK STEADY STATE
-meas tran vd find v(vddd) at=1000n
-meas tran tx find v(xsha.xp) at=1000n
-meas tran ty find v(xsha.xn) at=1000n
-meas tran tc find v(xsha.cmc) at=1000n
-meas tran touta find v(outp) at=1000n
-meas tran toutb find v(outn) at=1000n
-meas tran t7 find v(xsha.xcore.xinput_p.xcore.gate) at=1000n
-meas tran t8 find v(xsha.xcore.xinput_n.xcore.gate) at=1000n
-meas tran t9 find v(xsha.xs4.xcore.gate) at=1000n
-meas tran t10 find v(xsha.xs5.xcore.gate) at=1000n
-meas tran t11 find v(xsha.xcmfb.xs1p.xcore.gate) at=1000n
-meas tran t12 find v(xsha.xcmfb.xs2p.xcore.gate) at=1000n
-meas tran t13 find v(xsha.xcmfb.xs1n.xcore.gate) at=1000n
-meas tran t14 find v(xsha.xcmfb.xs2n.xcore.gate) at=1000n
+set worst_error_mv = 0
+set worst_current_ua = 0
+* track is copied at 1000 ns, and hold at 1300 ns
+foreach instant 1000n 1300n
+  if $instant eq 1000n
+    set pinned = ( $both $track_only )
+    set released = ( $hold_only )
+    set output = v(sb)
+  else
+    set pinned = ( $both $hold_only )
+    set released = ( $track_only )
+    set output = v(outp,outn)
+  end
 
-* HOLD STEADY STATE
-meas tran hx find v(xsha.xp) at=1300n
-meas tran hy find v(xsha.xn) at=1300n
-meas tran hc find v(xsha.cmc) at=1300n
-meas tran houta find v(outp) at=1300n
-meas tran houtb find v(outn) at=1300n
-meas tran h1 find v(xsha.xs3p.xcore.gate) at=1300n
-meas tran h2 find v(xsha.xs3n.xcore.gate) at=1300n
-meas tran h3 find v(xsha.xcmfb.xs3p.xcore.gate) at=1300n
-meas tran h4 find v(xsha.xcmfb.xs4p.gate) at=1300n
-meas tran h5 find v(xsha.xcmfb.xs3n.xcore.gate) at=1300n
-meas tran h6 find v(xsha.xcmfb.xs4n.gate) at=1300n
+  * STEADY STATE OF THE PHASE
+  setplot tran1
+  meas tran clock_level find v(clks) at=$instant
+  alter vclk2 dc = $&clock_level
+  foreach name $pinned
+    meas tran level find v(xhold_{$name}.sense) at=$instant
+    alter v.xhold_{$name}.vset dc = $&level
+    alter r.xhold_{$name}.rset r = 1m
+  end
+  foreach name $released
+    alter r.xhold_{$name}.rset r = 1e15
+  end
+  let free_levels = vector($#free)
+  let k = 0
+  foreach node $free
+    meas tran level find v($node) at=$instant
+    let free_levels[k] = level
+    let k = k + 1
+  end
 
-* TRACK PHASE
-* the nodes that float in track are pinned; the others keep a zero source behind an open inductor
-alter @vclk2[dc] = $&vd
-alter @vhx[dc] = $&tx
-alter @vhy[dc] = $&ty
-alter @vhc[dc] = $&tc
-alter @vh7[dc] = $&t7
-alter @vh8[dc] = $&t8
-alter @vh9[dc] = $&t9
-alter @vh10[dc] = $&t10
-alter @vh11[dc] = $&t11
-alter @vh12[dc] = $&t12
-alter @vh13[dc] = $&t13
-alter @vh14[dc] = $&t14
-op
-let track_error_mv = 1000*abs(v(outp) - tran1.touta)
-if 1000*abs(v(outn) - tran1.toutb) > track_error_mv
-  let track_error_mv = 1000*abs(v(outn) - tran1.toutb)
-end
-if 1000*abs(v(xsha.cmc) - tran1.tc) > track_error_mv
-  let track_error_mv = 1000*abs(v(xsha.cmc) - tran1.tc)
-end
-print v(xsha.xp) v(xsha.xn) v(outp) v(outn) v(xsha.cmc) track_error_mv
-noise v(sb) vin dec 20 1k 100g
-setplot noise2
-let sampled_uv_rms = 1e6*onoise_total
-print sampled_uv_rms
+  * HELD OPERATING POINT AGAINST THE TRANSIENT
+  op
+  let k = 0
+  foreach node $free
+    let error_mv = 1000*abs(v($node) - tran1.free_levels[k])
+    if error_mv > $worst_error_mv
+      set worst_error_mv = $&error_mv
+    end
+    let k = k + 1
+  end
+  foreach name $pinned
+    let current_ua = 1e6*abs(i(v.xhold_{$name}.vset))
+    if current_ua > $worst_current_ua
+      set worst_current_ua = $&current_ua
+    end
+  end
 
-* HOLD PHASE
-setplot tran1
-alter @vclk2[dc] = 0
-alter @vhx[dc] = $&hx
-alter @vhy[dc] = $&hy
-alter @vhc[dc] = $&hc
-alter @vh1[dc] = $&h1
-alter @vh2[dc] = $&h2
-alter @vh3[dc] = $&h3
-alter @vh4[dc] = $&h4
-alter @vh5[dc] = $&h5
-alter @vh6[dc] = $&h6
-alter @vh7[dc] = 0
-alter @vh8[dc] = 0
-alter @vh9[dc] = 0
-alter @vh10[dc] = 0
-alter @vh11[dc] = 0
-alter @vh12[dc] = 0
-alter @vh13[dc] = 0
-alter @vh14[dc] = 0
-op
-let hold_error_mv = 1000*abs(v(outp) - tran1.houta)
-if 1000*abs(v(outn) - tran1.houtb) > hold_error_mv
-  let hold_error_mv = 1000*abs(v(outn) - tran1.houtb)
+  * NOISE OF THE PHASE
+  * 1 kHz to 100 GHz at every corner, where the density is still falling
+  noise $output vin dec 20 1k 100g
+  if $instant eq 1000n
+    set sampled_uv_rms = $&onoise_total
+  else
+    set hold_uv_rms = $&onoise_total
+  end
 end
-if 1000*abs(v(xsha.cmc) - tran1.hc) > hold_error_mv
-  let hold_error_mv = 1000*abs(v(xsha.cmc) - tran1.hc)
+
+* FIGURES
+* printed only when every free node lies within 10 mV of the transient and
+* no pinned holder carries more than 2 uA
+let op_error_mv = $worst_error_mv
+let hold_current_ua = $worst_current_ua
+print op_error_mv hold_current_ua
+if op_error_mv < 10
+  if hold_current_ua < 2
+    let sampled_uv_rms = 1e6*$sampled_uv_rms
+    let hold_uv_rms = 1e6*$hold_uv_rms
+    let noise_uv_rms = sqrt(sampled_uv_rms^2 + hold_uv_rms^2)
+    print sampled_uv_rms hold_uv_rms noise_uv_rms
+  end
 end
-print v(xsha.xp) v(xsha.xn) v(outp) v(outn) v(xsha.cmc) hold_error_mv
-noise v(outp,outn) vin dec 20 1k 100g
-setplot noise4
-let hold_uv_rms = 1e6*onoise_total
-let noise_uv_rms = sqrt(noise2.sampled_uv_rms^2 + hold_uv_rms^2)
-let op_error_mv = op1.track_error_mv
-if op2.hold_error_mv > op_error_mv
-  let op_error_mv = op2.hold_error_mv
-end
-print hold_uv_rms noise_uv_rms op_error_mv
 .endc
 .end

@@ -41,7 +41,7 @@ Simulation time
 A transient of the whole SHA took 160 s of CPU time for each microsecond at ``reltol=1e-4`` with a 0.1 ns maximum step, so the SFDR record would have taken 9 minutes.
 
 - Cause: most of the time goes into the PSP model loads of about 560 devices, and the default maximum step followed the 0.1 ns print step.
-- Fix: the benches print at 1 ns and the configuration uses ``reltol=1e-3``. At typ and ``reltol=1e-3`` the SFDR moved from 96.4 dB to 100.6 dB and the SNDR from 95.2 dB to 89.2 dB against ``reltol=1e-4``, both far above the 66 dB row, and the settling and gain figures moved by less than 2 uV and 0.001 %. The SFDR run then takes 4 min 12 s on an idle machine, over the 3 min aim. ``trtol=20`` brought it to about 3 min with SFDR 100.4 dB and SNDR 90.5 dB, but it brought on the isolbox failures above, so it was dropped. ``method=trap`` was faster still (2 min 34 s) but left a numerical floor near -80 dBc.
+- Fix: the benches print at 1 ns and the configuration uses ``reltol=1e-3``. At typ and ``reltol=1e-3`` the SFDR moved from 96.4 dB to 100.6 dB and the SNDR from 95.2 dB to 89.2 dB against ``reltol=1e-4``, both far above the 66 dB row, and the settling and gain figures moved by less than 2 uV and 0.001 %. The SFDR run then takes 4 min 12 s on an idle machine, over the 3 min aim. ``trtol=20`` brought it to about 3 min with SFDR 100.4 dB and SNDR 90.5 dB, but it brought on the isolbox failures above, so it was dropped. ``method=trap`` was faster still (2 min 34 s) but left a numerical floor near -80 dBc. Three further settings were tried on the same deck. KLU took 4 min 26 s at typ while other runs shared the machine, no faster than Sparse. ``chgtol=1e-13`` cut the Newton iterations of the first 600 ns by a third (8470 against 12810) and gave 103.7 dB at typ in 3 min 23 s on a loaded machine, but the slow_hot run stopped with 'Timestep too small' in the isolbox diode of the positive S1 at 1.381 us, 0.9 ns after the falling clock edge, and again with ``itl4=50``, ``rshunt=1e12`` or ``gmin=1e-11`` added. A 5 ns maximum step, ``itl4=30``, ``vntol=1e-5`` and ``rshunt=1e12`` alone saved at most 5% of the iterations. ``itl4=30`` left the 727 rejected time points (23%) unchanged, so they are rejected for truncation error rather than for Newton failures. The SFDR run therefore stays over the 3 min aim, at the default tolerances.
 
 Bootstrapped device stress at a coarse time step
 ------------------------------------------------
@@ -54,10 +54,20 @@ The worst terminal voltages of the S1 and S3 devices, first taken from the SFDR 
 Noise analysis does not start
 -----------------------------
 
-The noise bench reaches the held operating point of the track and hold configurations within 0.25 mV of the transient, but ngspice's ``noise`` command then stops with 'Too many iterations without convergence' at its own operating point.
+The noise bench reached the held operating points within 0.25 mV of the transient, but ngspice's ``noise`` then stopped with 'Too many iterations without convergence', and the row had no figure.
 
-- Cause: not found. The ``op`` that precedes it converges only by source stepping, and ``noise`` does not show the stepping notes. Pinning the clock phases, the bias lines and the first-stage outputs through further inductors, ``rshunt``, larger ``itl1``, ``noopiter``, an AC value on the input source and a clock generator replaced by inverters (as an experiment only) all left the failure in place. A single bootstrapped switch and a small circuit with an inductor hold run ``noise`` normally.
-- Status: the noise row stays on the pending list with no figure.
+- Cause: ``noise`` refuses an input source with no AC value, and the warning just above the error says so ('Noise input source vin has no AC value'). ngspice 45 keeps the message of a first Newton pass of the earlier ``op``, which converged only after stepping, and prints it for this unrelated error.
+- Fix: the common-mode input source has ``ac 1``. The noise runs then give 248.6 uV at typ, 235.6 uV at slow_hot and 264.8 uV at fast_cold, all at 125 C (``signoff sim signoff/jiahold.toml noise --corner CORNER --at temp=125``, schematic). The row is now measured, and missed. The sampled part is 89 to 94 uV, and the hold-phase part, 218 to 247 uV, is far above the 147 uV of the budget, whose first version left out the second stage. The row stays on the pending list with these figures until the amplifier is resized for noise.
+- Integration limit: the bench integrates from 1 kHz to 100 GHz at every corner. At typ and 125 C the output spectral density is still falling at 100 GHz (0.08 nV/rtHz against 0.24 to 0.34 nV/rtHz at 10 GHz), and the band above 10 GHz raises the sampled part from about 82 to 91 uV and the hold-phase part from about 227 to 231 uV. The limit stays fixed, and it is not a design lever.
+
+Held operating point of the noise bench
+---------------------------------------
+
+Once ``noise`` ran, its operating points needed the same care as the loop bench's.
+
+- With the clock phases and the mode latches left free at slow_hot, the hold-phase operating point lay 111 mV from the transient at a free node, and one holder carried 486 uA. The bench printed no noise figure, as it must. The mode latches (sg13g2_dlhq, opaque while the clock is high) sit at their metastable point in a plain operating point. Fix: the four latch storage nodes and the seven clock phases are pinned in both phases.
+- With every holder pinned in both phases, the hold-phase operating point at typ and 125 C put the bottom plate of S4's bootstrap capacitor at -0.85 V and both outputs 216 mV low, with 87 uA in the holder of S4's gate. S4 is off in hold and its gate is driven low, so a holder there only gives the solver another way to reach a wrong state. Fix: each holder has a noiseless series resistor, and each phase releases the holders of the nodes that it drives (1e15 ohm). Only the nodes that float in that phase, the clock phases and the latches stay pinned.
+- The bench compares eight free nodes (the outputs, the first-stage outputs, A, VCMI and vbl) with the transient, and prints the noise figures only when all lie within 10 mV and no pinned holder carries more than 2 uA. At typ the worst was 0.098 mV and 0.036 uA, at slow_hot 0.057 mV and 0.004 uA, and at fast_cold 0.43 mV and 0.10 uA, all at 125 C.
 
 Offset over the mismatch samples
 --------------------------------

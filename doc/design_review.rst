@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists.
+The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L2.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - In hold, X and the CMFB node touch only capacitors and gates, so a plain operating point puts them where leakage balances and the loop and noise rows measure another circuit.
      - serious
      - The loop and noise benches run the switched circuit to steady state first, then hold X, the CMFB node and the bootstrapped gates at the transient's values through inductors (noiseless DC paths) for the operating point.
-     - loop bench, which prints the held operating point beside the transient's values, with the project row ``loop_operating_point`` at 10 mV. The noise bench prints the same comparison, but its ``noise`` analysis does not run yet (pending).
+     - loop bench, which prints the held operating point beside the transient's values, with the project row ``loop_operating_point`` at 10 mV. The noise bench prints ``op_error_mv`` and ``hold_current_ua`` and gives no noise figure beyond 10 mV or 2 uA.
    * - DR3
      - With no differential feedback during track, the first stage rails on its own offset and the recovery costs about 10 ns of the hold phase at slow_hot.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - 2kT/Cs understates the sampled noise, which is 2kT/(beta Cs) at the output.
      - minor
      - The budget uses 2kT/(beta Cs).
-     - noise bench, which is written to print the sampled and hold-phase parts beside the total. Its ``noise`` analysis does not start yet, so the row is pending.
+     - noise bench, which prints ``sampled_uv_rms`` and ``hold_uv_rms`` beside the total. The row is measured and missed (pending).
    * - R1
      - S4 resets the output, so a step can act only through charge left on Cs by the previous sample. A settling figure taken against a stretched hold of the same sample cannot see it.
      - serious
@@ -77,3 +77,8 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - moderate
      - The request is latched, the sequence always finishes, and TEST_DONE stays high until the next request or reset.
      - Not built yet. The sequencer stands on the pending list with this rule in its description.
+   * - L2
+     - The noise bench printed no figure. ``noise`` had no AC value on its input source, ngspice reported a stale convergence message instead, and a plain operating point leaves the mode latches metastable at slow_hot, so a figure could come from another circuit without an error.
+     - serious
+     - The input source has an AC value. The clock phases, the mode latches and the nodes that float in each phase are held at the transient's levels, and the holders of driven nodes are released.
+     - noise bench at every process corner at 125 C, which prints no noise figure when a free node lies more than 10 mV from the transient or a pinned holder carries more than 2 uA.
