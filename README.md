@@ -26,7 +26,7 @@ Every figure below comes from the schematic, simulated at transistor level with 
 |---|---|---|---|
 | SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 76.9 dB (100.8 dB at typ) | slow_hot |
 | Settling error 22 ns into hold, 1.0 V step | at most 0.5 mV | 0.185 mV | slow_hot |
-| Noise at 125 C, an estimate from .noise | at most 200 uV rms | not measured, see below | |
+| Noise at 125 C, an estimate from .noise | at most 200 uV rms | 264.8 uV, not met (248.6 uV at typ) | fast_cold |
 | Differential loop phase margin | at least 60 deg | 65.3 deg | fast_cold |
 | CMFB loop phase margin | at least 45 deg | 109.3 deg | fast_cold |
 | Offset, 30 mismatch samples | at most 6 mV | 4.56 mV (sigma of the magnitude 1.03 mV) | typ, sample 11 |
@@ -45,7 +45,7 @@ Rows of our own, outside the specification:
 | Worst Vgb of the same devices | at most 1.6 V | 1.357 V | fast_cold |
 | Held operating point of the loop bench against the transient | at most 10 mV | 0.014 mV | slow_hot |
 
-The noise row has no figure yet, because ngspice's `noise` analysis stops at its own operating point of the whole SHA (doc/design_notes.rst). The testmode, model, sequencer and flow rows wait for parts that are not built yet, and the core is not drawn, so the SFDR row is met on the schematic and not yet on the extracted core. All of these stand in `signoff/pending`.
+The noise row is measured and missed at every process corner. Its sampled part is 89 to 94 uV, and its hold-phase part is 218 to 247 uV, because the first noise budget left out the second stage and the amplifier has not been resized for it yet (doc/design_notes.rst). The testmode, model, sequencer and flow rows wait for parts that are not built yet, and the core is not drawn, so the SFDR row is met on the schematic and not yet on the extracted core. All of these stand in `signoff/pending`.
 
 ## Blocks
 
