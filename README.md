@@ -20,7 +20,7 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Results
 
-Every figure below comes from the schematic, simulated at transistor level with junction areas and estimated wire loads. The run is `signoff run signoff/jiahold.toml` of 2026-12-20 at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The worst corner is given.
+Every figure below comes from the schematic, simulated at transistor level with junction areas and estimated wire loads. The run is the `signoff run signoff/jiahold.toml` of the CI run below, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The worst corner is given.
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -85,7 +85,7 @@ make test
 
 which runs the unit tests of the spectrum script (`tclsh tests/test_spectrum.tcl`), validates every configuration in `signoff/`, and runs `signoff run` on each of them. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`.
 
-`.ci/run` in a fresh clone with an empty HOME took 10 min 43 s on 8 cores (83 min of CPU time), nearly all of it in `signoff run`. The whole `signoff run signoff/jiahold.toml` behind the table above took 13 min 37 s while other work shared the machine. The SFDR transient takes 4 min 12 s at one corner on an otherwise idle machine and about 5 min inside the whole run, over the 3 min that we aim for (doc/design_notes.rst). These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone with an empty HOME and `../shared` beside it took 13 min 39 s on 8 cores (105 min of CPU time), nearly all of it in `signoff run`, whose spec check took 13 min 30 s. The figures in the table above come from that run. Inside it each SFDR transient took 4 min 50 s to 5 min 10 s, and alone on an otherwise idle machine it takes 4 min 12 s, over the 3 min that we aim for. A looser charge tolerance, which cuts the Newton iterations by a third, stops the slow_hot run in a bootstrapped switch's isolbox diode (doc/design_notes.rst). These are benchmarks, not timed tests.
 
 ## Documents
 
