@@ -85,8 +85,46 @@ lhg5 hg5 xcmfb.xs3n.xcore.gate 1e12
 vhg6 hg6 0 0
 lhg6 hg6 xcmfb.xs4n.gate 1e12
 
+* The clock phases, the mode latches and the bootstrap bottom plates are pinned too. A plain
+* operating point leaves the latches metastable, and the kit's isolbox diode has a spurious
+* root that pulls a bottom plate to -0.85 V.
+.subckt held node
+vset set 0 0
+lhold set node 1e12
+esense sense 0 node 0 1
+.ends held
+xhold_s1p_bottom xcore.xinput_p.xcore.boot_bottom held
+xhold_s1n_bottom xcore.xinput_n.xcore.boot_bottom held
+xhold_s3p_bottom xs3p.xcore.boot_bottom held
+xhold_s3n_bottom xs3n.xcore.boot_bottom held
+xhold_s4_bottom xs4.xcore.boot_bottom held
+xhold_s5_bottom xs5.xcore.boot_bottom held
+xhold_refresh_vcm_p_bottom xcmfb.xs1p.xcore.boot_bottom held
+xhold_refresh_vbl_p_bottom xcmfb.xs2p.xcore.boot_bottom held
+xhold_refresh_vcm_n_bottom xcmfb.xs1n.xcore.boot_bottom held
+xhold_refresh_vbl_n_bottom xcmfb.xs2n.xcore.boot_bottom held
+xhold_share_out_p_bottom xcmfb.xs3p.xcore.boot_bottom held
+xhold_share_cmc_p_bottom xcmfb.xs4p.boot_bottom held
+xhold_share_out_n_bottom xcmfb.xs3n.xcore.boot_bottom held
+xhold_share_cmc_n_bottom xcmfb.xs4n.boot_bottom held
+xhold_p1 p1 held
+xhold_p1e p1e held
+xhold_p1s p1s held
+xhold_p2 p2 held
+xhold_pt_short pt_short held
+xhold_pt_pos pt_pos held
+xhold_pt_neg pt_neg held
+xhold_tm_latch xclk.xtm_latch.qint held
+xhold_short_latch xclk.xshort_latch.qint held
+xhold_pos_latch xclk.xpos_latch.qint held
+xhold_neg_latch xclk.xneg_latch.qint held
+
 .control
 save v(xp) v(xn) v(outp) v(outn) v(cmcf) v(cmco) v(otap) v(otan) i(vbrkp) i(vbrkn) i(vbrkc) v(xs3p.xcore.gate) v(xs3n.xcore.gate) v(xcmfb.xs3p.xcore.gate) v(xcmfb.xs4p.gate) v(xcmfb.xs3n.xcore.gate) v(xcmfb.xs4n.gate)
+set pinned = ( s1p_bottom s1n_bottom s3p_bottom s3n_bottom s4_bottom s5_bottom refresh_vcm_p_bottom refresh_vbl_p_bottom refresh_vcm_n_bottom refresh_vbl_n_bottom share_out_p_bottom share_cmc_p_bottom share_out_n_bottom share_cmc_n_bottom p1 p1e p1s p2 pt_short pt_pos pt_neg tm_latch short_latch pos_latch neg_latch )
+foreach name $pinned
+  save xhold_{$name}.sense
+end
 tran 1n 890n uic
 
 * SWITCHED STEADY STATE
@@ -111,6 +149,10 @@ alter @vhg3[dc] = $&g3_t
 alter @vhg4[dc] = $&g4_t
 alter @vhg5[dc] = $&g5_t
 alter @vhg6[dc] = $&g6_t
+foreach name $pinned
+  meas tran level find v(xhold_{$name}.sense) at=880n
+  alter v.xhold_{$name}.vset dc = $&level
+end
 
 * HELD OPERATING POINT
 * the held operating point converges at the cold corners only with KLU

@@ -50,19 +50,33 @@ xhold_xp xsha.xp held
 xhold_xn xsha.xn held
 xhold_cmc xsha.cmc held
 xhold_s1p xsha.xcore.xinput_p.xcore.gate held
+xhold_s1p_bottom xsha.xcore.xinput_p.xcore.boot_bottom held
 xhold_s1n xsha.xcore.xinput_n.xcore.gate held
+xhold_s1n_bottom xsha.xcore.xinput_n.xcore.boot_bottom held
 xhold_s3p xsha.xs3p.xcore.gate held
+xhold_s3p_bottom xsha.xs3p.xcore.boot_bottom held
 xhold_s3n xsha.xs3n.xcore.gate held
+xhold_s3n_bottom xsha.xs3n.xcore.boot_bottom held
 xhold_s4 xsha.xs4.xcore.gate held
+xhold_s4_bottom xsha.xs4.xcore.boot_bottom held
 xhold_s5 xsha.xs5.xcore.gate held
+xhold_s5_bottom xsha.xs5.xcore.boot_bottom held
 xhold_refresh_vcm_p xsha.xcmfb.xs1p.xcore.gate held
+xhold_refresh_vcm_p_bottom xsha.xcmfb.xs1p.xcore.boot_bottom held
 xhold_refresh_vbl_p xsha.xcmfb.xs2p.xcore.gate held
+xhold_refresh_vbl_p_bottom xsha.xcmfb.xs2p.xcore.boot_bottom held
 xhold_refresh_vcm_n xsha.xcmfb.xs1n.xcore.gate held
+xhold_refresh_vcm_n_bottom xsha.xcmfb.xs1n.xcore.boot_bottom held
 xhold_refresh_vbl_n xsha.xcmfb.xs2n.xcore.gate held
+xhold_refresh_vbl_n_bottom xsha.xcmfb.xs2n.xcore.boot_bottom held
 xhold_share_out_p xsha.xcmfb.xs3p.xcore.gate held
+xhold_share_out_p_bottom xsha.xcmfb.xs3p.xcore.boot_bottom held
 xhold_share_cmc_p xsha.xcmfb.xs4p.gate held
+xhold_share_cmc_p_bottom xsha.xcmfb.xs4p.boot_bottom held
 xhold_share_out_n xsha.xcmfb.xs3n.xcore.gate held
+xhold_share_out_n_bottom xsha.xcmfb.xs3n.xcore.boot_bottom held
 xhold_share_cmc_n xsha.xcmfb.xs4n.gate held
+xhold_share_cmc_n_bottom xsha.xcmfb.xs4n.boot_bottom held
 xhold_p1 xsha.p1 held
 xhold_p1e xsha.p1e held
 xhold_p1s xsha.p1s held
@@ -78,9 +92,11 @@ xhold_neg_latch xsha.xclk.xneg_latch.qint held
 .control
 * FLOATING NODES
 * The clock phases and mode latches are pinned as well, because a plain operating point
-* leaves the latches metastable. A pinned node that a phase drives can pull the operating
-* point elsewhere, so each phase releases the holders of its driven nodes.
-set both = ( cmc p1 p1e p1s p2 pt_short pt_pos pt_neg tm_latch short_latch pos_latch neg_latch )
+* leaves the latches metastable. The bootstrap bottom plates are pinned in both phases,
+* because the kit's isolbox diode has a spurious root that pulls a plate to -0.85 V.
+* A pinned gate that a phase drives can also pull the operating point elsewhere, so each
+* phase releases the holders of its driven gates.
+set both = ( cmc p1 p1e p1s p2 pt_short pt_pos pt_neg tm_latch short_latch pos_latch neg_latch s1p_bottom s1n_bottom s3p_bottom s3n_bottom s4_bottom s5_bottom refresh_vcm_p_bottom refresh_vbl_p_bottom refresh_vcm_n_bottom refresh_vbl_n_bottom share_out_p_bottom share_cmc_p_bottom share_out_n_bottom share_cmc_n_bottom )
 set track_only = ( s1p s1n s4 s5 refresh_vcm_p refresh_vbl_p refresh_vcm_n refresh_vbl_n )
 set hold_only = ( xp xn s3p s3n share_out_p share_cmc_p share_out_n share_cmc_n )
 set free = ( outp outn xsha.o1p xsha.o1n xsha.ap xsha.an xsha.vcmi xsha.vbl )
