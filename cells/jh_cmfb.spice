@@ -2,14 +2,13 @@
 .subckt jh_cmfb outp outn cmc vcm vbl p1 p2 vdd vss
 
 * SENSE CAPACITORS
-xcsp cmc outp cap_cmim w=9.08u l=9.08u                       ; 125 fF
-xcsn cmc outn cap_cmim w=9.08u l=9.08u
+xcsp cmc outp cap_cmim w=15.8u l=15.8u                       ; 375 fF, so the loads' gate-drain capacitance takes a small share
+xcsn cmc outn cap_cmim w=15.8u l=15.8u
 
 * REFRESH CAPACITORS
-* equal to the sense pair, so a power-up error halves every clock and is
-* within 1 mV after about ten cycles
-xcrp bp tp cap_cmim w=9.08u l=9.08u
-xcrn bn tn cap_cmim w=9.08u l=9.08u
+* equal to the sense pair, so a power-up error falls by about half every clock
+xcrp bp tp cap_cmim w=15.8u l=15.8u
+xcrn bn tn cap_cmim w=15.8u l=15.8u
 
 * REFRESH DURING TRACK
 xs1p vcm tp p1 vdd vss jh_bootsw w=1u

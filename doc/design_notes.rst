@@ -35,6 +35,14 @@ Some runs stopped with 'Timestep too small' in the p-well diodes of the kit's is
 - Cause: not traced to the device. The isolbox diode models put 500 kohm in series with a junction that has no capacitance of its own, and the zero state leaves the bootstrap capacitors uncharged at the first edge.
 - Fix: ``trtol`` is back at its default, which ran the failing mismatch sample past its first edge, and the supplies rise in 4 ns from zero, before the first clock edge at 5 ns, which ran the loop bench at fast_cold.
 
+Timestep too small at the fast_cold clock edge
+----------------------------------------------
+
+After the amplifier was resized for noise, the fast_cold SFDR run stopped with 'Timestep too small' at 1.555 us, at a rising clock edge. ngspice named the isolbox diode under the positive S1, whose nodes were quiet at that instant with S1 still open.
+
+- Cause: not traced inside the model. The kit's isolbox diodes have series resistance and no capacitance of their own, so each has an internal node that touches no capacitor, and the failure comes at a breakpoint, where ngspice cuts the step. That node is the likely reason.
+- Fix: ``cshunt=1e-18`` in the configuration's options puts 1 aF from every node to ground, far below any real node capacitance here. The same fast_cold run then finished, with 105.0 dB (106.1 dB with 10 aF).
+
 Simulation time
 ---------------
 
@@ -57,7 +65,7 @@ Noise analysis does not start
 The noise bench reached the held operating points within 0.25 mV of the transient, but ngspice's ``noise`` then stopped with 'Too many iterations without convergence', and the row had no figure.
 
 - Cause: ``noise`` refuses an input source with no AC value, and the warning just above the error says so ('Noise input source vin has no AC value'). ngspice 45 keeps the message of a first Newton pass of the earlier ``op``, which converged only after stepping, and prints it for this unrelated error.
-- Fix: the common-mode input source has ``ac 1``. The noise runs then give 248.6 uV at typ, 235.6 uV at slow_hot and 264.8 uV at fast_cold, all at 125 C (``signoff sim signoff/jiahold.toml noise --corner CORNER --at temp=125``, schematic). The row is now measured, and missed. The sampled part is 89 to 94 uV, and the hold-phase part, 218 to 247 uV, is far above the 147 uV of the budget, whose first version left out the second stage. The row stays on the pending list with these figures until the amplifier is resized for noise.
+- Fix: the common-mode input source has ``ac 1``. The noise runs then give 248.6 uV at typ, 235.6 uV at slow_hot and 264.8 uV at fast_cold, all at 125 C (``signoff sim signoff/jiahold.toml noise --corner CORNER --at temp=125``, schematic). The row is now measured, and missed. The sampled part is 89 to 94 uV, and the hold-phase part, 218 to 247 uV, is far above the 147 uV of the budget, whose first version left out the second stage. The amplifier was then resized for noise (Noise above the row).
 - Integration limit: the bench integrates from 1 kHz to 100 GHz at every corner. At typ and 125 C the output spectral density is still falling at 100 GHz (0.08 nV/rtHz against 0.24 to 0.34 nV/rtHz at 10 GHz), and the band above 10 GHz raises the sampled part from about 82 to 91 uV and the hold-phase part from about 227 to 231 uV. The limit stays fixed, and it is not a design lever.
 
 Held operating point of the noise bench
@@ -67,7 +75,21 @@ Once ``noise`` ran, its operating points needed the same care as the loop bench'
 
 - With the clock phases and the mode latches left free at slow_hot, the hold-phase operating point lay 111 mV from the transient at a free node, and one holder carried 486 uA. The bench printed no noise figure, as it must. The mode latches (sg13g2_dlhq, opaque while the clock is high) sit at their metastable point in a plain operating point. Fix: the four latch storage nodes and the seven clock phases are pinned in both phases.
 - With every holder pinned in both phases, the hold-phase operating point at typ and 125 C put the bottom plate of S4's bootstrap capacitor at -0.85 V and both outputs 216 mV low, with 87 uA in the holder of S4's gate. S4 is off in hold and its gate is driven low, so a holder there only gives the solver another way to reach a wrong state. Fix: each holder has a noiseless series resistor, and each phase releases the holders of the nodes that it drives (1e15 ohm). Only the nodes that float in that phase, the clock phases and the latches stay pinned.
+- After the amplifier was resized (next entry), the track-phase operating point at fast_cold and 125 C put the same bottom plate of S4, now on, at -0.84 V with both outputs 440 mV low, and the hold-phase point at slow_hot did it again with S4 off (outputs 15 mV off). The isolbox edge diode under that plate reported -2.2e4 A, so this is a spurious root of the kit's diode model and not a circuit state. Fix: the bottom plates of the fourteen switches of the signal path and the CMFB are pinned in both phases, at the transient's levels, where they are either driven or follow a terminal.
+- The loop bench holds its operating point the same way. With ``cshunt`` added to the options (Timestep too small at the fast_cold clock edge), its fast_cold operating point lay 119 mV from the transient although the operating point has no capacitors in it, so the spurious roots are reached by small changes of the solver's path. The loop bench now pins the same bottom plates, clock phases and mode latches, and every corner lies within 0.003 mV.
 - The bench compares eight free nodes (the outputs, the first-stage outputs, A, VCMI and vbl) with the transient, and prints the noise figures only when all lie within 10 mV and no pinned holder carries more than 2 uA. At typ the worst was 0.098 mV and 0.036 uA, at slow_hot 0.057 mV and 0.004 uA, and at fast_cold 0.43 mV and 0.10 uA, all at 125 C.
+
+Noise above the row
+-------------------
+
+With the first amplifier the noise row was missed at every process corner, with 248.6 uV at typ and 264.8 uV at fast_cold (125 C). The .noise spectra of each device at typ put 36% of the hold-phase noise power in the second-stage PMOS loads, 16% in the input pair, 12% in the fold current sources, 11% in the nulling resistors, 11% in the output drivers and 9% in the fold sinks. The drivers ran at a gm/Id near 5, so the loads' gm was twice theirs. The sampled part was 91 uV, of which the equalising S2 gave 35% and the 50 ohm source resistors 21%.
+
+- Cause: the first noise budget counted the first stage only. The second stage's noise lies above the loop's crossover, so it falls only with more capacitance at the outputs, and the first stage's falls with Cc and gm1 raised together.
+- Attempt 1: Cc raised from 2 to 4 pF with the first stage doubled (tail 540 uA, pair 160 um, fold sources 270 uA, sinks 80 um by 1 um), the second stage at about 1 mA a side (drivers 40 um, loads 210 um), 1.35 pF at each output and a 200 ohm nulling resistor. Noise 186.3 uV at typ, 177.4 uV at slow_hot and 200.04 uV at fast_cold, which misses the row. Phase margin 75.2 deg at fast_cold, SFDR 86.2 dB and settling error 0.032 mV at slow_hot, power 4.80 mW.
+- Attempt 2: attempt 1 with Cc returned through the NMOS cascodes and no nulling resistor. The phase margin rose to 80.9 deg at fast_cold, but the hold-phase part rose to 378 uV at typ (388.1 uV in all). Dropped.
+- Attempt 3: attempt 1 with the second stage at 1.5 mA a side (drivers 60 um, loads 315 um), 2.7 pF at each output and Rz near 1/gm2 (135 ohm). Noise 175.5, 159.8 and 187.5 uV, but the 4 um diode of the first-stage common-mode loop needed 1.05 V at the larger replica current, the replicas fell into triode and the drivers ran at 3.2 mA. Power rose to 7.76 mW, and slow_hot lost its swing (SFDR 53.0 dB, settling error 7.5 mV, gain error 6.6%).
+- Attempt 4: attempt 3 with 1/50 replicas and an 8 um diode, so the loop carries 60 uA. Noise 172.8 uV at typ and 185.9 uV at fast_cold, power 5.75 mW, phase margin 72.3 deg at fast_cold. The output common mode now drifted by 16.7 mV over the slow_hot SFDR record, because the wider loads put more gate-drain capacitance beside the 125 fF sense capacitors, and the slow_hot noise run printed no figure (previous entry).
+- Attempt 5: attempt 4 with the four CMFB capacitors at 375 fF. The drift over the slow_hot SFDR record fell to 2.5 mV. Noise 170.2 uV at typ, 161.5 uV at slow_hot and 183.2 uV at fast_cold, all met. The sampled part is 85 to 91 uV and the hold-phase part 137 to 159 uV.
 
 Offset over the mismatch samples
 --------------------------------

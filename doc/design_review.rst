@@ -61,7 +61,7 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - 2kT/Cs understates the sampled noise, which is 2kT/(beta Cs) at the output.
      - minor
      - The budget uses 2kT/(beta Cs).
-     - noise bench, which prints ``sampled_uv_rms`` and ``hold_uv_rms`` beside the total. The row is measured and missed (pending).
+     - noise bench, which prints ``sampled_uv_rms`` and ``hold_uv_rms`` beside the total.
    * - R1
      - S4 resets the output, so a step can act only through charge left on Cs by the previous sample. A settling figure taken against a stretched hold of the same sample cannot see it.
      - serious
@@ -80,5 +80,5 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
    * - L2
      - The noise bench printed no figure. ``noise`` had no AC value on its input source, ngspice reported a stale convergence message instead, and a plain operating point leaves the mode latches metastable at slow_hot, so a figure could come from another circuit without an error.
      - serious
-     - The input source has an AC value. The clock phases, the mode latches and the nodes that float in each phase are held at the transient's levels, and the holders of driven nodes are released.
+     - The input source has an AC value. The clock phases, the mode latches, the bootstrap bottom plates and the nodes that float in each phase are held at the transient's levels, and the holders of driven gates are released. The loop bench pins the same phases, latches and bottom plates.
      - noise bench at every process corner at 125 C, which prints no noise figure when a free node lies more than 10 mV from the transient or a pinned holder carries more than 2 uA.
