@@ -31,10 +31,20 @@ xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
 * SAMPLED QUANTITY
-* charge frozen on X when S2 opens, referred to the output: v(A) - (1 + Cx/Cs) v(X),
-* with Cx = 0.35 pF of amplifier input, S2 and wiring against Cs = 2 pF
+* charge frozen on X when S2 opens, referred to the output: v(A) - (1 + Cx/Cs) v(X);
+* the factor is measured in the track operating point before the noise run
 esa sa 0 xsha.ap xsha.an 1
-esb sb sa xsha.xp xsha.xn -1.175
+esb sb sa xsha.xp xsha.xn -1
+
+* CAPACITANCE PROBES
+* an idle copy of jh_core gives 2 Cs at the corner from the current of its X terminals,
+* and a differential current into X gives Cs + Cx on each side
+xcs_probe cs_in cs_in cs_a cs_a cs_x cs_x 0 vdda 0 jh_core
+vcs_in cs_in 0 0.6
+vcs_a cs_a 0 dc 0.6 ac 0
+vcs_x cs_x 0 0.45
+ixp 0 xsha.xp dc 0 ac 0
+ixn xsha.xn 0 dc 0 ac 0
 
 * OPERATING-POINT HOLDS
 * A holder carries no current through the transient (uic). For each operating point it
@@ -90,7 +100,7 @@ xhold_pos_latch xsha.xclk.xpos_latch.qint held
 xhold_neg_latch xsha.xclk.xneg_latch.qint held
 
 .control
-* FLOATING NODES
+* HELD NODES
 * The clock phases and mode latches are pinned as well, because a plain operating point
 * leaves the latches metastable. The bootstrap bottom plates are pinned in both phases,
 * because the kit's isolbox diode has a spurious root that pulls a plate to -0.85 V.
@@ -157,6 +167,24 @@ foreach instant 1000n 1300n
     if current_ua > $worst_current_ua
       set worst_current_ua = $&current_ua
     end
+  end
+
+  * SAMPLED-CHARGE FACTOR
+  if $instant eq 1000n
+    alter @vin[acmag] = 0
+    alter @vcs_a[acmag] = 1
+    alter @ixp[acmag] = 1
+    alter @ixn[acmag] = 1
+    ac lin 1 1meg 1meg
+    let cs_pf = 1e12*abs(imag(i(vcs_x)))/(2*pi*1e6)/2
+    let cx_pf = 1e12*2*imag(1/v(xsha.xp,xsha.xn))/(2*pi*1e6) - cs_pf
+    let sampled_factor = 1 + cx_pf/cs_pf
+    print cs_pf cx_pf sampled_factor
+    alter esb gain = -$&sampled_factor
+    alter @vin[acmag] = 1
+    alter @vcs_a[acmag] = 0
+    alter @ixp[acmag] = 0
+    alter @ixn[acmag] = 0
   end
 
   * NOISE OF THE PHASE

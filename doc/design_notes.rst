@@ -90,6 +90,7 @@ With the first amplifier the noise row was missed at every process corner, with 
 - Attempt 3: attempt 1 with the second stage at 1.5 mA a side (drivers 60 um, loads 315 um), 2.7 pF at each output and Rz near 1/gm2 (135 ohm). Noise 175.5, 159.8 and 187.5 uV, but the 4 um diode of the first-stage common-mode loop needed 1.05 V at the larger replica current, the replicas fell into triode and the drivers ran at 3.2 mA. Power rose to 7.76 mW, and slow_hot lost its swing (SFDR 53.0 dB, settling error 7.5 mV, gain error 6.6%).
 - Attempt 4: attempt 3 with 1/50 replicas and an 8 um diode, so the loop carries 60 uA. Noise 172.8 uV at typ and 185.9 uV at fast_cold, power 5.75 mW, phase margin 72.3 deg at fast_cold. The output common mode now drifted by 16.7 mV over the slow_hot SFDR record, because the wider loads put more gate-drain capacitance beside the 125 fF sense capacitors, and the slow_hot noise run printed no figure (previous entry).
 - Attempt 5: attempt 4 with the four CMFB capacitors at 375 fF. The drift over the slow_hot SFDR record fell to 2.5 mV. Noise 170.2 uV at typ, 161.5 uV at slow_hot and 183.2 uV at fast_cold, all met. The sampled part is 85 to 91 uV and the hold-phase part 137 to 159 uV.
+- The bench first referred the charge at X to the output with a fixed factor of 1.175, which assumed 0.35 pF of amplifier input. Attempt 1 doubled the input pair, so the factor is now measured in the track operating point: an idle copy of jh_core gives Cs, and a differential current into X gives Cs + Cx. At typ and 125 C this reads Cs = 2.003 pF and Cx = 0.414 pF, a factor of 1.207, and the sampled part rises from 87.9 to 91.7 uV (172.2 uV in all).
 
 Offset over the mismatch samples
 --------------------------------

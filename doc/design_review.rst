@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L2.
+The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 and L2, and the review of the revised noise budget added B5.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +77,18 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - moderate
      - The request is latched, the sequence always finishes, and TEST_DONE stays high until the next request or reset.
      - Not built yet. The sequencer stands on the pending list with this rule in its description.
+   * - L1
+     - The noise budget counted the first stage only. The noise bench gave 248.6 uV at typ and 264.8 uV at fast_cold at 125 C, with the second-stage loads, drivers and nulling resistors near 58% of the hold-phase noise power.
+     - serious
+     - Cc of 4 pF with the first stage doubled, the second stage at 1.5 mA a side with 2.7 pF at each output, and CMFB capacitors of 375 fF to keep its convergence.
+     - noise bench at every process corner at 125 C. The attempts are in the design notes.
    * - L2
      - The noise bench printed no figure. ``noise`` had no AC value on its input source, ngspice reported a stale convergence message instead, and a plain operating point leaves the mode latches metastable at slow_hot, so a figure could come from another circuit without an error.
      - serious
      - The input source has an AC value. The clock phases, the mode latches, the bootstrap bottom plates and the nodes that float in each phase are held at the transient's levels, and the holders of driven gates are released. The loop bench pins the same phases, latches and bottom plates.
      - noise bench at every process corner at 125 C, which prints no noise figure when a free node lies more than 10 mV from the transient or a pinned holder carries more than 2 uA.
+   * - B5
+     - The noise bench referred the charge at X to the output with a fixed factor, which reads low once the input pair grows.
+     - moderate
+     - The factor is measured in the track operating point from an idle copy of jh_core and a differential current into X.
+     - noise bench, which prints ``cs_pf``, ``cx_pf`` and ``sampled_factor``.
