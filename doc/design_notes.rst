@@ -77,12 +77,12 @@ Once ``noise`` ran, its operating points needed the same care as the loop bench'
 - With every holder pinned in both phases, the hold-phase operating point at typ and 125 C put the bottom plate of S4's bootstrap capacitor at -0.85 V and both outputs 216 mV low, with 87 uA in the holder of S4's gate. S4 is off in hold and its gate is driven low, so a holder there only gives the solver another way to reach a wrong state. Fix: each holder has a noiseless series resistor, and each phase releases the holders of the nodes that it drives (1e15 ohm). Only the nodes that float in that phase, the clock phases and the latches stay pinned.
 - After the amplifier was resized (next entry), the track-phase operating point at fast_cold and 125 C put the same bottom plate of S4, now on, at -0.84 V with both outputs 440 mV low, and the hold-phase point at slow_hot did it again with S4 off (outputs 15 mV off). The isolbox edge diode under that plate reported -2.2e4 A, so this is a spurious root of the kit's diode model and not a circuit state. Fix: the bottom plates of the fourteen switches of the signal path and the CMFB are pinned in both phases, at the transient's levels, where they are either driven or follow a terminal.
 - The loop bench holds its operating point the same way. With ``cshunt`` added to the options (Timestep too small at the fast_cold clock edge), its fast_cold operating point lay 119 mV from the transient although the operating point has no capacitors in it, so the spurious roots are reached by small changes of the solver's path. The loop bench now pins the same bottom plates, clock phases and mode latches, and every corner lies within 0.003 mV.
-- The bench compares eight free nodes (the outputs, the first-stage outputs, A, VCMI and vbl) with the transient, and prints the noise figures only when all lie within 10 mV and no pinned holder carries more than 2 uA. At typ the worst was 0.098 mV and 0.036 uA, at slow_hot 0.057 mV and 0.004 uA, and at fast_cold 0.43 mV and 0.10 uA, all at 125 C.
+- The bench compares eight free nodes (the outputs, the first-stage outputs, A, VCMI and vbl) with the transient, and prints the noise figures only when all lie within 10 mV and no pinned holder carries more than 2 uA. In the CI run behind the README the worst was 0.020 mV and 0.036 uA at typ, 0.073 mV and 0.005 uA at slow_hot, and 0.016 mV and 0.10 uA at fast_cold, all at 125 C.
 
 Noise above the row
 -------------------
 
-With the first amplifier the noise row was missed at every process corner, with 248.6 uV at typ and 264.8 uV at fast_cold (125 C). The .noise spectra of each device at typ put 36% of the hold-phase noise power in the second-stage PMOS loads, 16% in the input pair, 12% in the fold current sources, 11% in the nulling resistors, 11% in the output drivers and 9% in the fold sinks. The drivers ran at a gm/Id near 5, so the loads' gm was twice theirs. The sampled part was 91 uV, of which the equalising S2 gave 35% and the 50 ohm source resistors 21%.
+With the first amplifier the noise row was missed at every process corner, with 248.6 uV at typ and 264.8 uV at fast_cold (125 C). The .noise spectra of each device at typ put 36% of the hold-phase noise power in the second-stage PMOS loads, 16% in the input pair, 12% in the fold current sources, 11% in the nulling resistors, 11% in the output drivers and 9% in the fold sinks. The drivers ran at a gm/Id near 5, so the loads' gm was twice theirs. The sampled part was 91 uV, of which the equalising S2 gave 37% and the 50 ohm source resistors 21%.
 
 - Cause: the first noise budget counted the first stage only. The second stage's noise lies above the loop's crossover, so it falls only with more capacitance at the outputs, and the first stage's falls with Cc and gm1 raised together.
 - Attempt 1: Cc raised from 2 to 4 pF with the first stage doubled (tail 540 uA, pair 160 um, fold sources 270 uA, sinks 80 um by 1 um), the second stage at about 1 mA a side (drivers 40 um, loads 210 um), 1.35 pF at each output and a 200 ohm nulling resistor. Noise 186.3 uV at typ, 177.4 uV at slow_hot and 200.04 uV at fast_cold, which misses the row. Phase margin 75.2 deg at fast_cold, SFDR 86.2 dB and settling error 0.032 mV at slow_hot, power 4.80 mW.
@@ -90,7 +90,7 @@ With the first amplifier the noise row was missed at every process corner, with 
 - Attempt 3: attempt 1 with the second stage at 1.5 mA a side (drivers 60 um, loads 315 um), 2.7 pF at each output and Rz near 1/gm2 (135 ohm). Noise 175.5, 159.8 and 187.5 uV, but the 4 um diode of the first-stage common-mode loop needed 1.05 V at the larger replica current, the replicas fell into triode and the drivers ran at 3.2 mA. Power rose to 7.76 mW, and slow_hot lost its swing (SFDR 53.0 dB, settling error 7.5 mV, gain error 6.6%).
 - Attempt 4: attempt 3 with 1/50 replicas and an 8 um diode, so the loop carries 60 uA. Noise 172.8 uV at typ and 185.9 uV at fast_cold, power 5.75 mW, phase margin 72.3 deg at fast_cold. The output common mode now drifted by 16.7 mV over the slow_hot SFDR record, because the wider loads put more gate-drain capacitance beside the 125 fF sense capacitors, and the slow_hot noise run printed no figure (previous entry).
 - Attempt 5: attempt 4 with the four CMFB capacitors at 375 fF. The drift over the slow_hot SFDR record fell to 2.5 mV. Noise 170.2 uV at typ, 161.5 uV at slow_hot and 183.2 uV at fast_cold, all met. The sampled part is 85 to 91 uV and the hold-phase part 137 to 159 uV.
-- The bench first referred the charge at X to the output with a fixed factor of 1.175, which assumed 0.35 pF of amplifier input. Attempt 1 doubled the input pair, so the factor is now measured in the track operating point: an idle copy of jh_core gives Cs, and a differential current into X gives Cs + Cx. At typ and 125 C this reads Cs = 2.003 pF and Cx = 0.414 pF, a factor of 1.207, and the sampled part rises from 87.9 to 91.7 uV (172.2 uV in all).
+- The bench first referred the charge at X to the output with a fixed factor of 1.175, which assumed 0.35 pF of amplifier input. Attempt 1 doubled the input pair, so the factor is now measured in the track operating point: an idle copy of jh_core gives Cs, and a differential current into X gives Cs + Cx. At typ and 125 C this reads Cs = 2.003 pF and Cx = 0.414 pF, a factor of 1.207, and the sampled part rises from 87.9 to 91.7 uV (172.2 uV in all). In the CI run behind the README the factor is 1.180 to 1.242 over the corners, and the row reads 172.2 uV at typ, 161.8 uV at slow_hot and 187.3 uV at fast_cold.
 
 Offset over the mismatch samples
 --------------------------------

@@ -24,28 +24,28 @@ Every figure below comes from the schematic, simulated at transistor level with 
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 76.9 dB (100.8 dB at typ) | slow_hot |
-| Settling error 22 ns into hold, 1.0 V step | at most 0.5 mV | 0.185 mV | slow_hot |
-| Noise at 125 C, an estimate from .noise | at most 200 uV rms | 264.8 uV, not met (248.6 uV at typ) | fast_cold |
-| Differential loop phase margin | at least 60 deg | 65.3 deg | fast_cold |
-| CMFB loop phase margin | at least 45 deg | 109.3 deg | fast_cold |
-| Offset, 30 mismatch samples | at most 6 mV | 4.56 mV (sigma of the magnitude 1.03 mV) | typ, sample 11 |
-| Power at 1.2 V, 20 MS/s | at most 8.5 mW | 2.55 mW | typ |
-| Test-mode feedthrough, worst of SHORT, POS, NEG | at most -60 dBc | -76.1 dBc | slow_hot |
-| Gain error at typ | at most 0.5 % | 0.053 % | typ |
-| Gain error at every corner | at most 1 % | 0.133 % | slow_hot |
-| Bias start-up after a 1 us supply ramp | at most 2 us | 0.888 us | slow_cold |
+| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 85.9 dB (101.7 dB at typ) | slow_hot |
+| Settling error 22 ns into hold, 1.0 V step | at most 0.5 mV | 0.060 mV | slow_hot |
+| Noise at 125 C, an estimate from .noise | at most 200 uV rms | 187.3 uV (172.2 uV at typ) | fast_cold |
+| Differential loop phase margin | at least 60 deg | 71.3 deg | fast_cold |
+| CMFB loop phase margin | at least 45 deg | 97.4 deg | fast_cold |
+| Offset, 30 mismatch samples | at most 6 mV | 3.66 mV (sigma of the magnitude 0.84 mV) | typ, sample 11 |
+| Power at 1.2 V, 20 MS/s | at most 8.5 mW | 5.75 mW | typ |
+| Test-mode feedthrough, worst of SHORT, POS, NEG | at most -60 dBc | -75.8 dBc | slow_hot |
+| Gain error at typ | at most 0.5 % | 0.061 % | typ |
+| Gain error at every corner | at most 1 % | 0.120 % | slow_hot |
+| Bias start-up after a 1 us supply ramp | at most 2 us | 0.891 us | slow_cold |
 
 Rows of our own, outside the specification:
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| Settling error over 30 mismatch samples | at most 0.5 mV | 0.011 mV | typ |
-| Worst Vgs, Vgd, Vds of the boosted devices of S1 and S3 | at most 1.5 V | 1.356, 1.376, 1.352 V | fast_cold, fast_cold, slow_cold |
-| Worst Vgb of the same devices | at most 1.6 V | 1.357 V | fast_cold |
-| Held operating point of the loop bench against the transient | at most 10 mV | 0.014 mV | slow_hot |
+| Settling error over 30 mismatch samples | at most 0.5 mV | 0.014 mV | typ |
+| Worst Vgs, Vgd, Vds of the boosted devices of S1 and S3 | at most 1.5 V | 1.356, 1.377, 1.352 V | fast_cold, fast_cold, slow_cold |
+| Worst Vgb of the same devices | at most 1.6 V | 1.356 V | fast_cold |
+| Held operating point of the loop bench against the transient | at most 10 mV | 0.002 mV | slow_cold |
 
-The noise row is measured and missed at every process corner. Its sampled part is 89 to 94 uV, and its hold-phase part is 218 to 247 uV, because the first noise budget left out the second stage and the amplifier has not been resized for it yet (doc/design_notes.rst). The testmode, model, sequencer and flow rows wait for parts that are not built yet, and the core is not drawn, so the SFDR row is met on the schematic and not yet on the extracted core. All of these stand in `signoff/pending`.
+The noise row is met at every process corner at 125 C, with 172.2 uV at typ, 161.8 uV at slow_hot and 187.3 uV at fast_cold. Its sampled part is 86 to 99 uV and its hold-phase part 137 to 159 uV. The attempts that brought it down from 264.8 uV are in doc/design_notes.rst. The testmode, model, sequencer and flow rows wait for parts that are not built yet, and the core is not drawn, so the SFDR row is met on the schematic and not yet on the extracted core. All of these stand in `signoff/pending`.
 
 ## Blocks
 
@@ -54,7 +54,7 @@ The noise row is measured and missed at every process corner. Its sampled part i
 | jh_bootcore | cells/jh_bootcore.spice | constant-Vgs NMOS switch in an isolated p-well, with the bottom-plate followers on their own pins |
 | jh_bootsw | cells/jh_bootsw.spice | jh_bootcore with its followers on its own terminals, for every switch but the two CMFB switches onto the control node |
 | jh_core | cells/jh_core.spice | two input switches S1 and the two 16-unit Cs arrays |
-| jh_ota | cells/jh_ota.spice | folded-cascode first stage, common-source second stage, Miller capacitor with rsil nulling resistor |
+| jh_ota | cells/jh_ota.spice | folded-cascode first stage, common-source second stage with 2.7 pF at each output, 4 pF Miller capacitor with rsil nulling resistor |
 | jh_cmfb | cells/jh_cmfb.spice | switched-capacitor common-mode feedback |
 | jh_bias | cells/jh_bias.spice | constant-gm bias with start-up, cascode biases, CMFB reference and VCMI |
 | jh_testin | cells/jh_testin.spice | four 500 ohm rsil segments and six bootstrapped tap switches |
@@ -85,7 +85,7 @@ make test
 
 which runs the unit tests of the spectrum script (`tclsh tests/test_spectrum.tcl`), validates every configuration in `signoff/`, and runs `signoff run` on each of them. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`.
 
-`.ci/run` in a fresh clone with an empty HOME and `../shared` beside it took 13 min 39 s on 8 cores (105 min of CPU time), nearly all of it in `signoff run`, whose spec check took 13 min 30 s. The figures in the table above come from that run. Inside it each SFDR transient took 4 min 50 s to 5 min 10 s, and alone on an otherwise idle machine it takes 4 min 12 s, over the 3 min that we aim for. A looser charge tolerance, which cuts the Newton iterations by a third, stops the slow_hot run in a bootstrapped switch's isolbox diode (doc/design_notes.rst). These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone with an empty HOME and `../shared` beside it took 18 min 25 s on 8 cores (142 min of CPU time), nearly all of it in `signoff run`, whose spec check took 18 min 17 s. The figures in the table above come from that run. Inside it each SFDR transient took about 6 min, and alone on an otherwise idle machine it took 4 min 12 s before the amplifier was resized, over the 3 min that we aim for. A looser charge tolerance, which cuts the Newton iterations by a third, stops the slow_hot run in a bootstrapped switch's isolbox diode (doc/design_notes.rst). These are benchmarks, not timed tests.
 
 ## Documents
 
