@@ -13,15 +13,15 @@ vrefn vrefns 0 0.35
 rrefn vrefns vrefn 10
 
 * CLOCK
-vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 62)
+vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 68)
 rclk clks clk 50
 
 * TEST CONTROLS
-* SHORT up to hold 26, POS up to hold 44, NEG after; each change lands at a clk fall
+* SHORT up to hold 32, POS up to hold 50, NEG after; each change lands at a clk fall
 vtm tms 0 {vddd}
-vshort shorts 0 pwl(0 {vddd} 1330n {vddd} 1330.2n 0)
-vpos poss 0 pwl(0 0 1330n 0 1330.2n {vddd} 2230n {vddd} 2230.2n 0)
-vneg negs 0 pwl(0 0 2230n 0 2230.2n {vddd})
+vshort shorts 0 pwl(0 {vddd} 1630n {vddd} 1630.2n 0)
+vpos poss 0 pwl(0 0 1630n 0 1630.2n {vddd} 2530n {vddd} 2530.2n 0)
+vneg negs 0 pwl(0 0 2530n 0 2530.2n {vddd})
 xbtm tm tms vddd 0 sg13g2_buf_1
 xbshort sel_short shorts vddd 0 sg13g2_buf_1
 xbpos sel_pos poss vddd 0 sg13g2_buf_1
@@ -42,36 +42,40 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 .save v(outp) v(outn)
 
 .control
-tran 1n 3110n uic
+tran 1n 3410n uic
 let held_diff = v(outp) - v(outn)
 
 * RECORDS
-* 16 samples in each state, the first sample after a change left out
+* 16 wake-up samples, then 16 samples in each state, the first sample after a change left out
 let short = vector(16)
 let pos = vector(16)
 let neg = vector(16)
+let common = vector(48)
 let k = 0
-while k < 16
-  let instant = 52.1e-9 + 50e-9*(10 + k)
+while k < 48
+  let state = floor(k/16)
+  let instant = 52.1e-9 + 50e-9*(16 + 18*state + k - 16*state)
   meas tran sample find held_diff at=$&instant
-  let short[k] = sample
-  let instant = 52.1e-9 + 50e-9*(28 + k)
-  meas tran sample find held_diff at=$&instant
-  let pos[k] = sample
-  let instant = 52.1e-9 + 50e-9*(46 + k)
-  meas tran sample find held_diff at=$&instant
-  let neg[k] = sample
+  meas tran outp_held find v(outp) at=$&instant
+  meas tran outn_held find v(outn) at=$&instant
+  let common[k] = (outp_held + outn_held)/2
+  if state = 0
+    let short[k] = sample
+  end
+  if state = 1
+    let pos[k - 16] = sample
+  end
+  if state = 2
+    let neg[k - 32] = sample
+  end
   let k = k + 1
 end
-meas tran outp_first find v(outp) at=552.1n
-meas tran outn_first find v(outn) at=552.1n
-meas tran outp_last find v(outp) at=3102.1n
-meas tran outn_last find v(outn) at=3102.1n
-let cm_drift_mv = abs((outp_first + outn_first)/2 - (outp_last + outn_last)/2)*1000
+let cm_first_v = common[0]
+let cm_drift_mv = (vecmax(common) - vecmin(common))*1000
 let short_level_mv = 1000*mean(short)
 let pos_level_mv = 1000*mean(pos)
 let neg_level_mv = 1000*mean(neg)
-print cm_drift_mv short_level_mv pos_level_mv neg_level_mv
+print cm_first_v cm_drift_mv short_level_mv pos_level_mv neg_level_mv
 
 set recorded = $curplot
 setplot new

@@ -13,8 +13,9 @@ vrefn vrefns 0 0.35
 rrefn vrefns vrefn 10
 
 * CLOCK
-* 8 wake-up samples, then the 64 recorded ones
-vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 72)
+* 16 wake-up samples, then the 64 recorded ones. The CMFB error falls by about
+* 0.57 a sample from power-up, so 16 samples leave less than 0.05 mV of it.
+vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 80)
 rclk clks clk 50
 xtlo tlo vddd 0 sg13g2_tielo
 
@@ -33,26 +34,28 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 .save v(outp) v(outn)
 
 .control
-tran 1n 3610n uic
+tran 1n 4010n uic
 let held_diff = v(outp) - v(outn)
 
 * RECORD
 * hold k starts at 30.1 ns + 50 ns k, and the next stage samples 22 ns later
 let held = vector(64)
+let common = vector(64)
 let k = 0
 while k < 64
-  let instant = 52.1e-9 + 50e-9*(8 + k)
+  let instant = 52.1e-9 + 50e-9*(16 + k)
   meas tran sample find held_diff at=$&instant
+  meas tran outp_held find v(outp) at=$&instant
+  meas tran outn_held find v(outn) at=$&instant
   let held[k] = sample
+  let common[k] = (outp_held + outn_held)/2
   let k = k + 1
 end
-meas tran outp_first find v(outp) at=452.1n
-meas tran outn_first find v(outn) at=452.1n
-meas tran outp_last find v(outp) at=3602.1n
-meas tran outn_last find v(outn) at=3602.1n
-let cm_drift_mv = abs((outp_first + outn_first)/2 - (outp_last + outn_last)/2)*1000
-print cm_drift_mv
 
+* COMMON MODE OVER THE RECORD
+let cm_first_v = common[0]
+let cm_drift_mv = (vecmax(common) - vecmin(common))*1000
+print cm_first_v cm_drift_mv
 
 set recorded = $curplot
 setplot new
