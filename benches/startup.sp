@@ -23,10 +23,23 @@ xa2 vcmi2 vcmi2 op2 on2 o1p2 o1n2 vbl2 vbp2 vbpc2 vbnc2 vdd2 0 jh_ota
 run
 meas tran ramp_end avg v(xb1.rs) from=4.5u to=5u
 meas tran flat_end avg v(xb2.rs) from=4.5u to=5u
-let ramp_level = 0.9*ramp_end
-let flat_level = 0.9*flat_end
-meas tran ramp_t90 when v(xb1.rs)=$&ramp_level rise=1
-meas tran flat_t90 when v(xb2.rs)=$&flat_level rise=1
+
+* Both copies are timed against the larger settled level, so a copy that never
+* starts finds no crossing and keeps the full run length as its time. The level
+* is at least 30 mV across rb (a third of its working value at every corner),
+* so two dead copies fail too.
+let settled = 0.03
+if ramp_end > settled
+  let settled = ramp_end
+end
+if flat_end > settled
+  let settled = flat_end
+end
+let level = 0.9*settled
+let ramp_t90 = 5e-6
+let flat_t90 = 5e-6
+meas tran ramp_t90 when v(xb1.rs)=$&level rise=1
+meas tran flat_t90 when v(xb2.rs)=$&level rise=1
 let ramp_time_us = ramp_t90*1e6
 let flat_time_us = flat_t90*1e6
 let startup_time_us = ramp_time_us
