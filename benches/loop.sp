@@ -22,11 +22,25 @@ vin ins 0 0.6
 rinp ins inp 50
 rinn ins inn 50
 
+* CORE ONE LEVEL DOWN
+* signoff renames the inner nets of a drawn cell placed in the deck itself, so jh_core sits
+* inside a wrapper, where its inner nets keep the names that the benches through jh_sha probe
+.subckt jh_core_wrap inp inn ap an xp xn en vdd vss
+xinner inp inn ap an xp xn en vdd vss jh_core
+.ends jh_core_wrap
+
 * JH_SHA WIRING WITH LOOP BREAKS
 * a copy of jh_sha, so that probes can sit in series with the amplifier
 * outputs and the CMFB node; every instance and size is the same
+* Each break below gives the instance, its net in jh_sha and its net here.
+* break xota outp otap
+* break xota outn otan
+* break xota cmc cmco
+* break xcmfb cmc cmcf
+* break xwcm cmc cmcf
+* wrap xcore jh_core jh_core_wrap
 xclk clk tlo tlo tlo tlo p1 p1e p1s p2 pt_short pt_pos pt_neg vddd 0 jh_clkgen
-xcore inp inn ap an xp xn p1s vdda 0 jh_core
+xcore inp inn ap an xp xn p1s vdda 0 jh_core_wrap
 xtest vrefp vrefn ap an pt_short pt_pos pt_neg vdda 0 jh_testin
 xs2p xp p1e vcmi 0 sg13_lv_nmos w=10u l=0.13u ng=2
 xs2n xn p1e vcmi 0 sg13_lv_nmos w=10u l=0.13u ng=2
@@ -47,8 +61,6 @@ xwon outn 0 cparasitic c=40f
 xwfp o1p 0 cparasitic c=10f
 xwfn o1n 0 cparasitic c=10f
 xwcm cmcf 0 cparasitic c=10f
-xwcp inp ap cparasitic c=3f
-xwcn inn an cparasitic c=3f
 
 * NEXT STAGE
 xlp outp 0 cap_cmim w=25.8u l=25.8u
@@ -93,8 +105,8 @@ vset set 0 0
 lhold set node 1e12
 esense sense 0 node 0 1
 .ends held
-xhold_s1p_bottom xcore.xinput_p.xcore.boot_bottom held
-xhold_s1n_bottom xcore.xinput_n.xcore.boot_bottom held
+xhold_s1p_bottom xcore.xinner.xinput_p.xcore.boot_bottom held
+xhold_s1n_bottom xcore.xinner.xinput_n.xcore.boot_bottom held
 xhold_s3p_bottom xs3p.xcore.boot_bottom held
 xhold_s3n_bottom xs3n.xcore.boot_bottom held
 xhold_s4_bottom xs4.xcore.boot_bottom held

@@ -27,7 +27,7 @@ xcmfb outp outn cmc vcm vbl p1 p2 vdda vss jh_cmfb
 xbias vbp vbpc vbnc vbl vcmi vdda vss jh_bias
 
 * WIRE LOADS
-* estimated from the floorplan: 0.2 fF/um of routed metal
+* routes outside the drawn core, estimated from the floorplan at 0.2 fF/um of routed metal
 xwap ap vss cparasitic c=40f
 xwan an vss cparasitic c=40f
 xwxp xp vss cparasitic c=20f
@@ -37,8 +37,4 @@ xwon outn vss cparasitic c=40f
 xwfp o1p vss cparasitic c=10f
 xwfn o1n vss cparasitic c=10f
 xwcm cmc vss cparasitic c=10f
-
-* S1 drain to source coupling of the interleaved fingers, until the core is extracted
-xwcp inp ap cparasitic c=3f
-xwcn inn an cparasitic c=3f
 .ends jh_sha
