@@ -14,16 +14,16 @@ vrefn vrefns 0 0.35
 rrefn vrefns vrefn 10
 
 * CLOCK
-* 25 samples, then the clock stays low so that sample 24 is held for 150 ns
-vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 25)
+* 21 samples, then the clock stays low so that sample 20 is held for 150 ns
+vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 21)
 rclk clks clk 50
 xtlo tlo vddd 0 sg13g2_tielo
 
 * INPUT
-* zero up to sample 16, -0.5 V differential for samples 17 to 19,
-* +0.5 V from sample 20 on; every change falls in a hold phase
-vinp inps 0 pwl(0 0.6 835n 0.6 836n 0.35 985n 0.35 986n 0.85)
-vinn inns 0 pwl(0 0.6 835n 0.6 836n 0.85 985n 0.85 986n 0.35)
+* zero up to sample 12, -0.5 V differential for samples 13 to 15,
+* +0.5 V from sample 16 on; every change falls in a hold phase
+vinp inps 0 pwl(0 0.6 635n 0.6 636n 0.35 785n 0.35 786n 0.85)
+vinn inns 0 pwl(0 0.6 635n 0.6 636n 0.85 785n 0.85 786n 0.35)
 rinp inps inp 50
 rinn inns inn 50
 
@@ -34,23 +34,24 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .save v(outp) v(outn)
 .control
-tran 1n 1400n uic
+tran 1n 1200n uic
 let held_diff = v(outp) - v(outn)
 
 * HELD VALUES
 * hold k starts at 30.1 ns + 50 ns k, and the next stage samples 22 ns later
-meas tran zero find held_diff at=852.1n
-meas tran before find held_diff at=1002.1n
-meas tran first find held_diff at=1052.1n
-meas tran last find held_diff at=1252.1n
-meas tran stretched find held_diff at=1380n
+meas tran zero find held_diff at=652.1n
+meas tran before find held_diff at=802.1n
+meas tran first find held_diff at=852.1n
+meas tran last find held_diff at=1052.1n
+meas tran stretched find held_diff at=1180n
 
 * COMMON MODE OVER THE RECORD
-* 16 wake-up samples let the CMFB converge before sample 16, the first recorded one
+* 12 wake-up samples leave about 0.2 mV of the CMFB's start-up error at sample 12, the first
+* recorded one. This deck runs 30 times for the mismatch rows, so it takes four fewer than the others.
 let common = vector(9)
 let k = 0
 while k < 9
-  let instant = 52.1e-9 + 50e-9*(16 + k)
+  let instant = 52.1e-9 + 50e-9*(12 + k)
   meas tran outp_held find v(outp) at=$&instant
   meas tran outn_held find v(outn) at=$&instant
   let common[k] = (outp_held + outn_held)/2
@@ -60,7 +61,7 @@ let cm_first_v = common[0]
 let cm_drift_mv = (vecmax(common) - vecmin(common))*1000
 
 * FIGURES
-* the reference for settling is sample 24, held for 150 ns after four samples of the same input
+* the reference for settling is sample 20, held for 150 ns after four samples of the same input
 let offset_mv = abs(zero)*1000
 let settling_error_mv = abs(first - stretched)*1000
 let gain_error_pct = abs((last - before)/1.0 - 1)*100
