@@ -57,7 +57,8 @@ Bootstrapped device stress at a coarse time step
 The worst terminal voltages of the S1 and S3 devices, first taken from the SFDR record, read between 1.25 V and 1.48 V at typ depending on the transient tolerances, against the 1.5 V limit. A cell-level run of jh_bootsw with a 5 ps step gave 1.40 V.
 
 - Cause: the peaks last about 100 ps at the edges of the bootstrap drivers, and a 1 ns print step with ``reltol=1e-3`` either misses them or overshoots them.
-- Fix: a separate stress bench runs ten samples of alternating full-scale input with a 10 ps maximum step, and the project rows on Vgs, Vgd, Vds and Vgb take their figures from it. The SFDR bench no longer carries them.
+- Fix: a separate stress bench runs eight samples of alternating full-scale input with a 20 ps step and maximum step, and the project rows on Vgs, Vgd, Vds and Vgb take the worst terminal voltages over the last four samples (200 ns to 400 ns). The SFDR bench no longer carries them.
+- The bench first measured each terminal pair of each device in its own block, 152 blocks in all, so a node pair that several devices share was measured once for each of them, and a missed or mistyped pair was hard to see. Its control block now lists the four boosted switches and the devices of jh_bootcore, derives their gate-source, gate-drain, drain-source and gate-body pairs, and measures each of the 95 distinct pairs once. It prints no figure when a pair finds no peak in its window. At typ and fast_cold the four figures equal those of the hand-written deck to every printed digit (1.2513, 1.2536, 1.2953 and 1.2513 V at typ, 1.3561, 1.3772, 1.3431 and 1.3561 V at fast_cold, ``signoff sim signoff/jiahold.toml stress``, schematic). The enable inverters and their delay stage are left out, because none of their terminals sees a boosted node.
 
 Noise analysis does not start
 -----------------------------
@@ -99,3 +100,84 @@ The first whole run gave an offset of 7.5 mV on one of the 30 mismatch samples a
 
 - Cause: the NMOS fold sinks (20 um by 0.5 um) carry the tail current plus the cascode current, so their gm is larger than that of the input pair, and their threshold mismatch of about 1.2 mV each reaches the input almost unscaled.
 - Fix: the sinks went to 40 um by 1 um (and their diode in the first-stage common-mode loop to 6 um by 1 um), which keeps their current density and halves their mismatch. The 30 samples then read at most 4.56 mV, with a spread of 1.48 mV, and the phase margin at fast_cold went from 63.8 to 65.3 degrees.
+
+Common mode at the start of a record
+------------------------------------
+
+With 8 wake-up samples, the output common mode moved by 2.46 mV (slow_hot) and 2.66 mV (slow_cold) between the first and the last sample of the SFDR record, against 1 mV.
+
+- Cause: the switched-capacitor CMFB starts about 0.15 V from its settled level at power-up, and its error falls by a fixed ratio each sample. The SFDR deck run for 96 samples, with the common mode printed at every held instant (slow_cold and slow_hot, schematic), gave an error of 10 mV after 5 samples, 1.1 mV after 9 and 0.09 mV after 13, which is 0.54 to 0.57 a sample. A record that starts after 8 samples still carries about 3 mV of the wake-up.
+- What remains once the CMFB has converged is not drift. The common mode then moves with the signal, by 0.38 mV peak to peak at slow_cold and 0.66 mV at slow_hot, with a period of 32 samples. That is the second harmonic of the 31-cycle tone aliased to bin 2, an even-order response of the output common mode to the differential swing.
+- Fix: the SFDR and feedthrough benches run 16 wake-up samples before their first recorded sample, which leaves less than 0.05 mV of the wake-up. The step bench, which also runs 30 times for the mismatch rows, runs 12, which leave about 0.2 mV. 16 samples there made the CI run 30 min 15 s, over its 30 min. Each bench prints ``cm_first_v``, the common mode at its first recorded sample, and ``cm_drift_mv``, the largest minus the smallest common mode over its held samples. The project row ``cm_drift`` holds the SFDR record's figure to 1 mV at every corner. The step bench's figure includes the response to its full-scale steps (0.87 mV at typ) and is printed without a row.
+- The wake-up count goes into the datasheet: 16 samples (0.8 us at 20 MS/s) from power-up before the output common mode is within 0.05 mV.
+
+Third harmonic at slow_hot
+--------------------------
+
+At slow_hot the largest spur of the SFDR record is the third harmonic (bin 29). With the first amplifier it stood 76.9 dB below the tone, nearly the same at 1.56 MHz and 7.81 MHz, and 75.2 dB at 0 dBFS against 91.2 dB at -6 dBFS, so it is static and odd, and grows fast with the swing.
+
+- Run: ``make distortion`` runs benches/distortion.sp at typ and slow_hot on the schematic. It is the SFDR record (16 wake-up samples, -1 dBFS) with the amplifier input X, the first-stage outputs and, at every held instant, the saturation margin (vds - vdsat) and the intrinsic gain (gm/gds) of the amplifier devices on the positive side. The spectrum script then reads the output, X and first-stage records.
+- What it shows, with the present amplifier: the output's third harmonic is 85.5 dB below the tone at slow_hot and 102.0 dB at typ. X carries a third harmonic 27.7 dB below its own tone at slow_hot (about 15 uV on 0.36 mV), and 40.4 dB at typ. Referred to the output by (Cs + Cx)/Cs, about 1.2, X's harmonic is about 18 uV of the output's 23 uV. The harmonic is therefore the amplifier's finite gain falling at the peaks of the swing, and neither S1 nor charge injection.
+- Cause: at 1.08 V the output devices come close to the edge of saturation at both peaks of the swing (0.38 V to 0.82 V a side). Over the record the PMOS load keeps 0.059 V of margin at the top and the NMOS driver 0.042 V at the bottom, and their gm/gds falls from 41 to 16 and from 28 to 10.5. At typ the margins are 0.19 V and 0.10 V, and gm/gds falls only from 43 to 24 and from 31 to 16. The second stage's gain thus sags at both peaks, which gives an odd, static distortion that rises steeply with amplitude.
+- The loop gain that suppresses this is lower at slow_hot too. The first stage's PMOS fold current sources sit 11 mV inside triode at every held instant (gm/gds 12), and its NMOS cascodes keep only 18 mV of margin, so the first stage gains 137 at slow_hot against 232 at typ (first-stage output over X). Its output sits at the driver's gate voltage, which leaves the folded stack little headroom at 1.08 V.
+- Fix: the second stage was resized for noise at the same current density in wider devices (Noise above the row, attempts 3 to 5), which lowered the gds of the output devices at the peaks and raised the slow_hot figure from 76.9 dB to 85.5 dB. That meets the row (66 dB) and the 72 dB that we aim for on the schematic with more than 13 dB of room. The first stage's headroom at 1.08 V is left as it is, because every row is met at every corner. Its figures above are the starting point for any later change to the amplifier.
+
+Bootstrap boost lost to the drawn wiring
+----------------------------------------
+
+The first extraction of the core gave an S1 on-resistance of 36.8 ohm at slow_hot, against 29.7 ohm on the schematic. At 0.35 V input the gate sat 0.85 V above the input instead of 0.92 V.
+
+- Cause: the bootstrap capacitor shares its charge with all the capacitance on the gate and boot_top nets that does not move with the gate. The first layout put 53 fF of wiring on the gate. Its track ran high in the switch's track band, and Xcascode, far from the well, had the gate on its outer diffusions. Without the wiring capacitance the same netlist gave 30.9 ohm.
+- Fix: the gate and boot_top tracks are the lowest ones, and Xcascode sits next to the boot_top well with the gate on its middle diffusion. The gate carries 38 fF, and the on-resistance is 35.1 ohm at slow_hot and 22.8 ohm at typ (core_ron bench of signoff/jiahold_core.toml, extracted core), within the 40 ohm of the core's row.
+
+Shield coupling on X
+--------------------
+
+The first array put 73 fF of wiring on each of xp and xn, 55 fF of it to vss.
+
+- Cause: the TopMetal1 shields between the columns ran 1.84 um from the full-width top-plate contacts. Without the shields, xp and xn coupled by 4 fF.
+- Fix: the top-plate contacts of each unit cover half its width, and the top-plate bar runs down the column centre, 4 um from the shields. xp and xn now carry 55 fF each, with no coupling between them, and ap and an 128 fF each (Magic's extraction).
+
+LVS of the isolated p-well
+--------------------------
+
+signoff 1.6c stops the lvs item of jh_core before extracting ('Xwell uses isolbox, which is neither a defined subcircuit nor a device of the kit'), and Magic extracts no isolbox diode.
+
+- Cause: a gap in the tools, not in the design. netgen also cannot evaluate the schematic's size expressions.
+- Fix: the lvs item stays in ``signoff/pending`` with a reason that starts with 'tool:'. ``make layout-check`` stands in: it flattens the schematic with its sizes worked out and matches Magic's extraction with netgen, leaving out only the isolbox class and the shorted dummy capacitors. The netlist that the benches simulate carries one isolbox for each switch at its drawn nBuLay size (21.86 um by 9.79 um).
+
+Small devices in a guard ring
+-----------------------------
+
+The kit's Magic generator drew Xdelay_n (0.3 um) and Xdelay_p (0.5 um) with M1.b, M2.b and V1.b violations once source, drain and gate vias were asked for.
+
+- Cause: at these widths the source and drain via pads sit 0.08 um from the gate bar's Metal2.
+- Fix: both are drawn with no guard ring and no source or drain vias. Their pads leave sideways on Metal1 to via stacks outside the device, and their body ties come from the neighbouring guard rings, with the PMOS well merged into theirs.
+
+Crossed corners
+---------------
+
+We ran the start-up, loop, step and feedthrough benches once at six crossings that the locked corners leave out, with ``make crossed JOBS=3``. It adds the corners of benches/crossed.toml to the locked configuration and runs outside CI. The ss crossing at -40 C and 1.08 V with wcs passives is the locked slow_cold. The core was the drawn one (its extraction), and every other block its schematic. Every row held at every crossing, and the held operating point of the loop bench lay within 0.003 mV of the transient.
+
+=============  ========================  ==========  ==========  ==============  =========  ========  =============
+Crossing       Devices and conditions    Settling    Gain error  Phase margin    Loop gain  Start-up  Feedthrough
+                                         error (mV)  (%)         DM / CM (deg)   (dB)       (us)      (dBc)
+=============  ========================  ==========  ==========  ==============  =========  ========  =============
+slow_cold      ss, 1.08 V, -40 C, wcs    0.031       0.038       74.6 / 103.8    65.5       0.89      -66.7
+fast_hot_1v08  ff, 1.08 V, 125 C, bcs    0.010       0.460       69.9 / 106.2    48.1       0.82      -66.2
+typ_wcs        tt, 1.2 V, 27 C, wcs      0.016       0.039       73.9 / 105.4    65.4       0.85      -67.8
+typ_bcs        tt, 1.2 V, 27 C, bcs      0.010       0.047       71.0 / 100.0    63.6       0.85      -68.4
+slow_hot_bcs   ss, 1.08 V, 125 C, bcs    0.001       0.222       70.3 / 106.8    54.1       0.85      -65.0
+fast_cold_wcs  ff, 1.32 V, -40 C, wcs    0.004       0.020       73.7 / 102.9    67.9       0.84      -70.1
+=============  ========================  ==========  ==========  ==============  =========  ========  =============
+
+- The gain error rises to 0.46 % with ff devices at 125 C and 1.08 V, and to 0.22 % with ss devices and bcs passives at the same supply and temperature, within the 1 % row. The loop gain falls to 48 dB and 54 dB there. With ff devices the NMOS cascode bias from the weak diode in jh_bias rises to 0.78 V at 26 uA, which lifts the fold node to 0.42 V, so the first-stage NMOS cascodes run in triode (Vds 0.13 V against Vdsat 0.21 V). With ss devices the first-stage output sits at 0.66 V, which leaves 0.42 V for the PMOS source and cascode, and they need 0.46 V. This is the same lack of first-stage headroom at 1.08 V as in Third harmonic at slow_hot. Because every row holds, the amplifier is left as it is.
+- The SFDR bench at fast_hot_1v08 (schematic core) gave 75.3 dB, above the 66 dB row and below the 72 dB that we aim for at the locked corners. Its largest spur is the third harmonic again.
+- Feedthrough is -65.0 to -70.1 dBc with the drawn core, against -77.8 to -80 dBc with the schematic core and its 3 fF estimate of the S1 coupling. The drawn core couples inp to ap by 11.9 fF of wiring, which is the main path from the input to a held test level. The row (-60 dBc) holds with 5 dB to spare at slow_hot_bcs.
+- In a first run on the schematic core, the feedthrough transient at fast_cold_wcs stopped with 'Timestep too small' 0.06 ns after the rising clock edge at 1.505 us, in the isolbox diode under the positive S1, which test mode holds open. A run of the same deck with ``reltol=5e-4`` finished at -81.2 dBc, and ``cshunt=1e-17`` changed nothing. With the drawn core the run finished at the default tolerances. As in the earlier isolbox entries, the failure follows small changes of the circuit and the solver, and a run that stops prints no figure.
+- The table was made by the second full run of ``make crossed JOBS=3`` (26 min), after the benches and the core had reached their present form, except that the core's extraction was rewritten during it with its capacitor lines in another order.
+
+Mismatch at slow_hot
+--------------------
+
+The 30 fixed-seed mismatch samples of the offset bench at slow_hot (``make mismatch-slow-hot JOBS=3``, 32 min, run on the schematic core before it was drawn) gave a worst settling error of 0.085 mV (sample 10) and a worst offset of 3.56 mV (sample 11, one sigma 0.83 mV), against 0.5 mV and 6 mV. The first-stage reset switch (S5) therefore keeps every sample's hold phase free of recovery at the slowest corner too. In one sample the step bench's own common-mode spread reached 3.6 mV, because a mismatched pair turns part of the full-scale differential step into a common-mode step. No row is set on that figure.

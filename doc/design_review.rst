@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 and L2, and the review of the revised noise budget added B5.
+The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - The configuration of kind models runs no DRC, LVS or extraction, so a drawn core with a miswired unit capacitor would pass.
      - serious
      - The drawn core gets its own configuration of kind analog, and its layout and parasitics keys in the main one.
-     - Not built yet. The undrawn core stands on the pending list until ``signoff run signoff/jiahold_core.toml`` shows drc, lvs and pex items.
+     - ``signoff run signoff/jiahold_core.toml``: drc and pex of the drawn core, and its lvs item, which stays pending because signoff cannot read the isolbox (tool: reason in signoff/pending). ``make layout-check`` matches Magic's extraction with netgen, leaving out only the isolbox class, and the planted fault ``core_cap_unrouted`` (one unit left off its plate route) must fail it.
    * - DR2
      - In hold, X and the CMFB node touch only capacitors and gates, so a plain operating point puts them where leakage balances and the loop and noise rows measure another circuit.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - With no differential feedback during track, the first stage rails on its own offset and the recovery costs about 10 ns of the hold phase at slow_hot.
      - serious
      - S5 shorts the first-stage outputs during track and opens with S4.
-     - Project row ``settling_mismatch``, the settling figure of the offset runs over 30 mismatch samples at typ. The recorded worst-seed run at slow_hot is not made yet.
+     - Project row ``settling_mismatch``, the settling figure of the offset runs over 30 mismatch samples at typ. ``make mismatch-slow-hot`` (outside CI) runs the same 30 samples at slow_hot, and gave 0.085 mV at worst (design notes, Mismatch at slow_hot).
    * - DR4
      - A model with switch nonlinearity as its only distortion reads about 100 dB SFDR, against the transistors' figure set by the amplifier.
      - serious
@@ -50,8 +50,8 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
    * - DR8
      - The switched-capacitor CMFB converges slowly after power-up, so a short run records during convergence.
      - moderate
-     - The refresh capacitor equals the sense capacitor, so an error halves every cycle, and transient benches record after 8 to 12 wake-up cycles.
-     - Each transient bench prints ``cm_drift_mv``, the output common mode at its first recorded sample against its last one.
+     - The refresh capacitor equals the sense capacitor, so an error falls by about half every cycle (0.54 to 0.57 measured), and the transient benches record after 16 wake-up samples, 12 in the step bench (L4, B6).
+     - Each transient bench prints ``cm_first_v`` at its first recorded sample and ``cm_drift_mv``, the spread of the common mode over its record. Project row ``cm_drift`` on the SFDR record.
    * - DR9
      - Small mV figures are refused by signoff as unit slips.
      - moderate
@@ -87,8 +87,53 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - serious
      - The input source has an AC value. The clock phases, the mode latches, the bootstrap bottom plates and the nodes that float in each phase are held at the transient's levels, and the holders of driven gates are released. The loop bench pins the same phases, latches and bottom plates.
      - noise bench at every process corner at 125 C, which prints no noise figure when a free node lies more than 10 mV from the transient or a pinned holder carries more than 2 uA.
+   * - L3
+     - SFDR at slow_hot is set by a static third harmonic of the hold path (76.9 dB with the first amplifier, against 100.8 dB at typ), which grows fast with the swing and hardly changes with frequency.
+     - moderate
+     - The mechanism is the second stage's gain sagging at both peaks of the swing, where the output devices near the edge of saturation at 1.08 V, with less first-stage gain at slow_hot to suppress it. The second stage at 1.5 mA a side in wider devices raised the figure to 85.5 dB.
+     - ``make distortion`` (outside CI), which prints the saturation margins and gm/gds of the amplifier devices at the held instants and the third harmonic at X and at the first-stage output. The SFDR row at every corner.
+   * - L4
+     - The output common mode still moved by 3.2 mV (slow_hot) and 3.3 mV (slow_cold) across the SFDR record, because the records started while the CMFB was converging.
+     - moderate
+     - 16 wake-up samples before the first recorded one (12 in the step bench, within 0.2 mV), after the convergence of 0.54 to 0.57 a sample was measured (design notes, Common mode at the start of a record).
+     - Project row ``cm_drift`` on the SFDR record at every corner. The step and feedthrough benches print their own ``cm_drift_mv``.
+   * - L5
+     - The loop bench copies the wiring of jh_sha by hand, so a change to jh_sha that is not copied leaves the phase-margin rows measuring an older circuit.
+     - moderate
+     - The loop bench names its five breaks in a comment block, and ``tests/test_loop_copy.tcl`` compares every instance of jh_sha with the copy (cell, parameters, nets) and allows only those breaks. The bench cannot instantiate jh_sha, because its breaks split nets inside it.
+     - ``make unit``, with its own failing cases in tests/cases/loop_copy (a net changed, an instance missing, a parameter changed, a break not made, garbled and missing files).
+   * - L6
+     - The stress bench was 152 hand-written measure blocks, in which a node pair shared by several devices was measured once for each.
+     - minor
+     - A control loop over the four boosted switches and the devices of jh_bootcore, measuring each of the 95 distinct node pairs once.
+     - stress bench at every corner. At typ and fast_cold its figures equal those of the hand-written deck to every printed digit.
+   * - B1
+     - Cc of 2 pF with gm1 near 2 mS could not bring the first stage's noise within its share of the budget.
+     - serious
+     - Cc of 4 pF with the input pair doubled (gm1 near 3.3 mS, tail 540 uA).
+     - noise bench at every process corner at 125 C, and the loop bench for the phase margin.
+   * - B2
+     - The second stage has a noise floor above the loop's crossover that only more output capacitance and a lower excess-noise factor can lower.
+     - serious
+     - 2.7 pF at each output, the second stage at 1.5 mA a side with loads of the same current density, and Rz near 1/gm2.
+     - noise bench at every process corner at 125 C.
+   * - B3
+     - Lowering the gm of the second-stage loads by making them longer trades noise for SFDR at slow_hot, where the load is left 0.26 V at the top of the swing.
+     - serious
+     - The loads were widened with their current (315 um by 0.2 um at 1.5 mA), so their gm/Id and saturation voltage stayed as they were.
+     - SFDR at slow_hot, with the saturation margins of the output devices at the held instants in the design notes (Third harmonic at slow_hot).
+   * - B4
+     - A typical noise target of 185 uV leaves nothing for the capacitor corner, the fast corner and the extracted core.
+     - serious
+     - The amplifier was sized for at most 175 uV at typ, and the noise and loop benches run with the extracted core.
+     - noise bench at every process corner at 125 C, with jh_core extracted.
    * - B5
      - The noise bench referred the charge at X to the output with a fixed factor, which reads low once the input pair grows.
      - moderate
      - The factor is measured in the track operating point from an idle copy of jh_core and a differential current into X.
      - noise bench, which prints ``cs_pf``, ``cx_pf`` and ``sampled_factor``.
+   * - B6
+     - The common-mode drift is set by the number of wake-up samples, not by the CMFB capacitor ratio.
+     - moderate
+     - 16 wake-up samples, chosen from the measured convergence, and the drift taken as the spread of the common mode over the record.
+     - Project row ``cm_drift``, the same case as L4.
