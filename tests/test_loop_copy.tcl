@@ -423,8 +423,7 @@ if {[llength $argv] != 0} {
 
 # HARNESS
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 proc run {cell deck} {
     set channel [open |[list [info nameofexecutable] $::script $cell $deck 2>@1] r]
@@ -434,15 +433,6 @@ proc run {cell deck} {
         set code [lindex [dict get $options -errorcode] 2]
     }
     return [dict create code $code output [string trim $output]]
-}
-
-proc check {label condition {detail {}}} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $label $detail"
-    }
 }
 
 # Each fragment must appear in the message

@@ -1,8 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root scripts spectrum.tcl]
 set cases [file join $root tests cases spectrum]
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 # HARNESS
 
@@ -22,15 +21,6 @@ proc run {args} {
 
 proc case {name} {
     return [file join $::cases $name]
-}
-
-proc check {label condition {detail {}}} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $label $detail"
-    }
 }
 
 # Every line of a good run must be a figure
