@@ -22,6 +22,31 @@ proc nbulay {x0 y0 x1 y1} {
     list [expr {$c - $a}] [expr {$d - $b}]
 }
 
+# Magic writes the coupling capacitors in a different order and numbering on every run, and
+# ngspice's pivoting follows the order, so a run could converge or not by chance. They are
+# written sorted by their nets and renumbered.
+proc canonical {text} {
+    set capacitors {}
+    set others {}
+    set at -1
+    foreach line [split $text \n] {
+        if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
+            if {$at < 0} { set at [llength $others] }
+            lappend capacitors [list {*}[lsort [list $first $second]] $value]
+        } else {
+            lappend others $line
+        }
+    }
+    if {$at < 0} { return $text }
+    set lines {}
+    set index 0
+    foreach capacitor [lsort -dictionary $capacitors] {
+        lappend lines "C$index [join $capacitor]"
+        incr index
+    }
+    return [join [linsert $others $at {*}$lines] \n]
+}
+
 proc extract_core {folder ports probes} {
     cd $folder
     gds read jh_core.gds
@@ -59,6 +84,7 @@ proc extract_core {folder ports probes} {
             }
         }
         regsub {\.subckt jh_core_flat\s*\n} $text ".subckt jh_core [join $ports]\n" text
+        set text [canonical $text]
         set channel [open $named w]
         puts -nonewline $channel $text
         close $channel
