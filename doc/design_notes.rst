@@ -181,3 +181,11 @@ Mismatch at slow_hot
 --------------------
 
 The 30 fixed-seed mismatch samples of the offset bench at slow_hot (``make mismatch-slow-hot JOBS=3``, 32 min, run on the schematic core before it was drawn) gave a worst settling error of 0.085 mV (sample 10) and a worst offset of 3.56 mV (sample 11, one sigma 0.83 mV), against 0.5 mV and 6 mV. The first-stage reset switch (S5) therefore keeps every sample's hold phase free of recovery at the slowest corner too. In one sample the step bench's own common-mode spread reached 3.6 mV, because a mismatched pair turns part of the full-scale differential step into a common-mode step. No row is set on that figure.
+
+Extraction order and the isolbox timestep failure
+-------------------------------------------------
+
+A CI run stopped the SFDR transient at fast_cold with 'Timestep too small' at 2.655 us, 0.06 ns after a rising clock edge, in the isolbox diode under the negative S1. The run before it, with the same decks and the same layout, had given 105.9 dB at that corner.
+
+- Cause: Magic writes the coupling capacitors of the extraction in a different order, with different numbers, on every run. ngspice's pivot order follows the netlist, so the Newton iterations at a sharp clock edge take another path, and at fast_cold one path fails. The diode is named because its junction limiting flags the wild iterates, as in the earlier isolbox entries (Timestep too small in the isolbox diodes, Crossed corners).
+- Fix: scripts/core_extract.tcl writes the capacitors sorted by their nets and renumbered, so every run simulates the same netlist. Two builds of the layout now give identical files. This makes the result repeatable. It does not remove the solver's sensitivity at the clock edges at fast_cold, which a small change of the circuit can bring back.

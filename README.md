@@ -24,7 +24,7 @@ Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI r
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 84.0 dB (86.2 dB at slow_hot, 96.0 dB at typ) | slow_cold |
+| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 84.0 dB (86.2 dB at slow_hot, 96.0 dB at typ, 108.3 dB at fast_cold) | slow_cold |
 | Settling error 22 ns into hold, 1.0 V step | at most 0.5 mV | 0.048 mV | slow_hot |
 | Noise at 125 C, an estimate from .noise | at most 200 uV rms | 187.0 uV (172.1 uV at typ) | fast_cold |
 | Differential loop phase margin | at least 60 deg | 71.0 deg | fast_cold |
@@ -43,7 +43,7 @@ Rows of our own, outside the specification:
 | Settling error over 30 mismatch samples | at most 0.5 mV | 0.014 mV | typ, sample 25 |
 | Worst Vgs, Vgd, Vds of the boosted devices of S1 and S3 | at most 1.5 V | 1.376, 1.384, 1.351 V | fast_cold |
 | Worst Vgb of the same devices | at most 1.6 V | 1.376 V | fast_cold |
-| Output common-mode spread over the SFDR record | at most 1 mV | 0.74 mV | fast_cold |
+| Output common-mode spread over the SFDR record | at most 1 mV | 0.75 mV | fast_cold |
 | Held operating point of the loop bench against the transient | at most 10 mV | 0.003 mV | slow_hot |
 | S1 on-resistance over 0.35 V to 0.85 V (signoff/jiahold_core.toml, core alone) | at most 40 ohm | 35.1 ohm | slow_hot |
 
@@ -95,7 +95,7 @@ make test
 
 which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copy of jh_sha), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. Three targets run outside CI, while designing: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min) and `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot). Their results are in doc/design_notes.rst.
 
-`.ci/run` in a fresh clone with an empty HOME and `../shared` beside it took 29 min 9 s on 8 cores, of which the spec check of signoff/jiahold.toml took 28 min 23 s and signoff/jiahold_core.toml under a minute. That is within the 30 min that CI allows, with little room: the 30 mismatch runs of the step deck take 38% of its 223 min of run time. The figures in the tables above come from that run. Inside it each SFDR transient, with the extracted core, took 11 min 18 s to 11 min 39 s with all 8 cores busy. Alone on an idle machine the schematic's took 4 min 12 s before the amplifier was resized, over the 3 min that we aim for. The runs that tried to shorten it are in doc/design_notes.rst (Simulation time). These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone with an empty HOME and `../shared` beside it took 27 min 48 s on 8 cores, of which the spec check of signoff/jiahold.toml took 26 min 51 s and signoff/jiahold_core.toml under a minute. That is within the 30 min that CI allows, with little room: the 30 mismatch runs of the step deck take 38% of its 208 min of run time. The figures in the tables above come from that run. Inside it each SFDR transient, with the extracted core, took 9 min 9 s to 9 min 26 s with all 8 cores busy. Alone on an idle machine the schematic's took 4 min 12 s before the amplifier was resized, over the 3 min that we aim for. The runs that tried to shorten it are in doc/design_notes.rst (Simulation time). These are benchmarks, not timed tests.
 
 ## Documents
 
