@@ -4,14 +4,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff sim clean layout layout-check
+.PHONY: all test unit signoff sim clean layout layout-check flow netlist sequencer
 
-all: unit
+all: unit netlist
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 unit:
 	tclsh tests/test_spectrum.tcl
 	tclsh tests/test_loop_copy.tcl
+	tclsh tests/test_model_fit.tcl
+	tclsh tests/test_plot.tcl
 
 # Whole sign-off of every configuration, as CI runs it.
 test: all layout-check signoff
@@ -22,7 +24,7 @@ signoff:
 # One bench at one corner while designing, e.g. make sim BENCH=step CORNER=typ
 BENCH ?= step
 CORNER ?= typ
-sim: layout
+sim: layout netlist
 	signoff sim -j $(JOBS) signoff/jiahold.toml $(BENCH) --corner $(CORNER)
 
 # Drawn sampling core: GDS, its extraction for the benches, and the own LVS match
@@ -37,6 +39,17 @@ layout-check: layout
 
 clean:
 	rm -rf build
+
+# Test sequencer: its Icarus benches, the kit's OpenROAD flow, and the gate-level netlist
+# that the jiahold top simulates
+sequencer:
+	tclsh scripts/sequencer_bench.tcl build/sequencer
+
+flow:
+	tclsh scripts/flow.tcl build/flow
+
+netlist: flow
+	tclsh scripts/sequencer_spice.tcl build/flow
 
 # Crossed corners and the slow_hot mismatch run, outside CI, e.g. make crossed JOBS=3
 CROSSINGS := slow_cold fast_hot_1v08 typ_wcs typ_bcs slow_hot_bcs fast_cold_wcs
@@ -72,3 +85,35 @@ distortion:
 	        tclsh scripts/spectrum.tcl sfdr build/distortion/$$corner/spec/distortion/$$corner/$$record.txt -bin 31 || exit 1; \
 	    done; \
 	done
+
+# Datasheet plots from the last run of signoff/jiahold.toml (make signoff), e.g.
+# make plots RUN="CI run of commit 1234abc". The SFDR spectrum is drawn at its worst corner.
+RUN ?= the last signoff run of the working tree
+SPEC_RUNS := build/signoff/jiahold/spec
+SFDR_CORNER ?= slow_cold
+MODEL_CORNER ?= slow_hot
+
+.PHONY: plots area model-fault
+plots:
+	tclsh scripts/plot.tcl spectrum $(SPEC_RUNS)/sfdr/$(SFDR_CORNER)/held.txt doc/sfdr_spectrum.png \
+	    -caption "sfdr bench, $(SFDR_CORNER), extracted core, $(RUN)"
+	tclsh scripts/plot.tcl step $(SPEC_RUNS)/model/typ/settle.txt doc/step_response.png \
+	    -from 1280.1n -to 1304.6n -mark 1302.1n \
+	    -caption "model bench fit deck, typ, +0.5 V sample, extracted core, $(RUN)"
+	tclsh scripts/plot.tcl compare $(SPEC_RUNS)/model/$(MODEL_CORNER)/held.txt \
+	    $(SPEC_RUNS)/model/$(MODEL_CORNER)/model_64.txt doc/model_against_transistors.png \
+	    -caption "model bench, $(MODEL_CORNER), transistors with the extracted core against the model, $(RUN)"
+
+# Device areas of the whole top from its flat netlist, and the drawn core
+area: layout netlist
+	tclsh scripts/area_estimate.tcl build/area
+
+# The model bench on a copy with the planted Miller capacitor fault, outside CI,
+# e.g. make model-fault CORNER=typ
+model-fault: layout netlist
+	rm -rf build/model_fault
+	mkdir -p build/model_fault/build
+	git ls-files | tar cf - -T - | tar xf - -C build/model_fault
+	cp -r build/layout build/flow build/model_fault/build/
+	cd build/model_fault && patch -p1 < tests/faults/miller_quarter.patch
+	cd build/model_fault && signoff sim -j 1 signoff/jiahold.toml model --corner $(CORNER)

@@ -189,3 +189,35 @@ A CI run stopped the SFDR transient at fast_cold with 'Timestep too small' at 2.
 
 - Cause: Magic writes the coupling capacitors of the extraction in a different order, with different numbers, on every run. ngspice's pivot order follows the netlist, so the Newton iterations at a sharp clock edge take another path, and at fast_cold one path fails. The diode is named because its junction limiting flags the wild iterates, as in the earlier isolbox entries (Timestep too small in the isolbox diodes, Crossed corners).
 - Fix: scripts/core_extract.tcl writes the capacitors sorted by their nets and renumbered, so every run simulates the same netlist. Two builds of the layout now give identical files. This makes the result repeatable. It does not remove the solver's sensitivity at the clock edges at fast_cold, which a small change of the circuit can bring back.
+
+Sequencer request held through reset
+------------------------------------
+
+The sequencer's self-checking bench (benches/sequencer/jh_sequencer_tb.sv) failed in its reset case: with TEST_EN held high through RST_N, a new test sequence started two clocks after RST_N was released, although TEST_EN never rose again.
+
+- Cause: the reset cleared the three synchroniser flip-flops to 0, so the high request looked like a new rising edge once the reset was released.
+- Fix: the synchroniser flip-flops reset to 1, so a request is only seen after TEST_EN has been sampled low. A rise of TEST_EN while RST_N is low is no longer a request either. The bench then printed 0 failures, and the planted fault sequencer_skip_neg gives 301.
+
+Model fit levels read as one expression
+---------------------------------------
+
+The first model bench fitted a gain of 2.87 and a third-order term of -72 V^-2 at typ, from held levels that were right.
+
+- Cause: the level list of the fit deck was written as ``compose levels values -0.50 -0.10 ...``. ngspice's control language reads a minus sign between two numbers as a subtraction, so the 21 levels became 12 sums.
+- Fix: the deck computes each level in its loop, from the same formula as the input source.
+
+Slew rate taken from the hold-start kick
+----------------------------------------
+
+The settling fit first took the slew rate as the steepest slope of the hold phase, and gave 0.71 V/ns at typ, against about 0.105 V/ns along the slewing part of the waveform.
+
+- Cause: when S3 closes and S4 opens, the output jumps by about 20 mV within 0.1 ns, before the amplifier slews.
+- Fix: the slew rate is the mean slope between 20% and 60% of the final level, and the time constant comes from the 90% and 99% crossings (scripts/model_fit.tcl). With a full-scale step at typ these give 0.105 V/ns and 0.74 ns.
+
+Bench cells in the model's decks
+--------------------------------
+
+The model bench's fit deck of the whole SHA stopped with 'unknown subckt: xtlo tlo vddd 0 sg13g2_tielo'.
+
+- Cause: ``$SIGNOFF_NETLIST`` holds the listed blocks and the kit cells that they use, and a plain deck gets the rest from signoff. A command bench composes its own decks, so the tie cell of the bench was missing.
+- Fix: scripts/model_bench.tcl copies the definition of every kit cell that a composed deck names and the netlist lacks from the kit's standard-cell netlist.

@@ -1,5 +1,8 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] least_squares.tcl]
+source [file join [file dirname [info script]] measure_support.tcl]
+
 # MESSAGES
 
 proc fail {message {status 1}} {
@@ -13,10 +16,6 @@ proc usage {} {
 
 # NUMBERS
 
-# Decimal notation only, because Tcl reads 010 as octal and accepts 0x10, nan and inf
-proc is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
 
 proc positive_integer {option text} {
     if {![regexp {^[0-9]+$} $text] || [scan $text %d] < 1} {
@@ -25,17 +24,6 @@ proc positive_integer {option text} {
     return [scan $text %d]
 }
 
-# Clamp at 300 dB so that an ideal or empty record still gives a figure that can be read
-proc decibels {numerator denominator} {
-    if {$numerator <= 0.0} {
-        return -300.0
-    }
-    if {$denominator <= 0.0} {
-        return 300.0
-    }
-    set level [expr {10.0 * log10($numerator / $denominator)}]
-    return [expr {max(-300.0, min(300.0, $level))}]
-}
 
 proc print_figure {name value} {
     puts [format "%s = %.4f" $name $value]
@@ -147,57 +135,15 @@ proc bin_amplitude {samples bin} {
 
 # TONE FIT
 
-# Elimination needs no pivoting because the normal matrix is symmetric positive definite. A pivot
-# under 1e-9 of its original diagonal leaves too few digits for a small tone, so it counts as singular
-# and an empty list is returned.
-proc solve_normal {matrix vector} {
-    set size [llength $vector]
-    set original $matrix
-    for {set pivot_row 0} {$pivot_row < $size} {incr pivot_row} {
-        set pivot [lindex $matrix $pivot_row $pivot_row]
-        if {$pivot <= 1.0e-9 * [lindex $original $pivot_row $pivot_row]} {
-            return {}
-        }
-        for {set row [expr {$pivot_row + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $pivot_row] / $pivot}]
-            for {set column $pivot_row} {$column < $size} {incr column} {
-                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot_row $column]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $pivot_row]}]
-        }
-    }
-
-    # Back substitution
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
-            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $solution $column]}]
-        }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $solution
-}
-
 # Peak amplitude of y = a + b cos(wk) + c sin(wk) fitted by least squares, empty if the fit is singular
 proc fit_amplitude {samples cycles period} {
     set step [expr {2.0 * acos(-1.0) * $cycles / $period}]
-    set matrix [lrepeat 3 [lrepeat 3 0.0]]
-    set vector [lrepeat 3 0.0]
-    set k 0
-    foreach sample $samples {
-        set basis [list 1.0 [expr {cos($step * $k)}] [expr {sin($step * $k)}]]
-        for {set row 0} {$row < 3} {incr row} {
-            set term [lindex $basis $row]
-            for {set column 0} {$column < 3} {incr column} {
-                lset matrix $row $column [expr {[lindex $matrix $row $column] + $term * [lindex $basis $column]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] + $term * $sample}]
-        }
-        incr k
+    set rows {}
+    for {set k 0} {$k < [llength $samples]} {incr k} {
+        lappend rows [list 1.0 [expr {cos($step * $k)}] [expr {sin($step * $k)}]]
     }
 
-    set solution [solve_normal $matrix $vector]
+    set solution [least_squares $rows $samples]
     if {[llength $solution] == 0} {
         return {}
     }
@@ -207,33 +153,7 @@ proc fit_amplitude {samples cycles period} {
 
 # ARGUMENTS
 
-proc parse_arguments {words names} {
-    set options {}
-    set files {}
-    while {[llength $words] > 0} {
-        set words [lassign $words word]
-        if {$word in $names} {
-            if {[llength $words] == 0} {
-                fail "$word needs a value" 2
-            }
-            set words [lassign $words value]
-            dict set options $word $value
-        } elseif {[string match -* $word]} {
-            fail "unknown option $word" 2
-        } else {
-            lappend files $word
-        }
-    }
-    return [list $options $files]
-}
 
-proc require_options {mode options names} {
-    foreach option $names {
-        if {![dict exists $options $option]} {
-            fail "$mode needs $option" 2
-        }
-    }
-}
 
 proc record_points {options} {
     if {![dict exists $options -points]} {

@@ -1,0 +1,259 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh scripts/model_bench.tcl, from the project root, with signoff's SIGNOFF_DIR,
+# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER set
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "model_bench: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+
+# TOLERANCES
+# SFDR above 95 dB lies near the simulator's floor at the configuration's reltol of 1e-3, so
+# this bench's own record and fits run at 3e-4. At typ and fast_cold the record moved by
+# 0.2 dB and 0.8 dB from 3e-4 to 1e-4, and by 4 dB to 8 dB from 1e-3 to 3e-4.
+set record_options ".options reltol=3e-4"
+set fit_options ".options reltol=3e-4"
+
+# Hold of the -0.5 V and +0.5 V samples in hold_fit.sp
+set settle_starts {630.1e-9 1280.1e-9}
+set settle_length 24.5e-9
+
+# Track record of switch_fit.sp: two periods of the tone, after the start-up of S1
+set track_from 60.0e-9
+set track_to 266.5e-9
+
+# Noise of the noise bench at its worst (fast_cold at 125 C, 187 uV), which the model
+# adds to each held sample for the long record only
+set noise_rms 187.0e-6
+
+# FILES
+proc read_file {path} {
+    if {[catch {open $path r} channel]} {
+        fail "$path: cannot open"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Columns of numbers as written by wrdata, at least least rows
+proc read_columns {path least} {
+    set rows {}
+    foreach line [split [read_file $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+                fail "$path: '$word' is not a number"
+            }
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] < $least} {
+        fail "$path: [llength $rows] rows, at least $least expected"
+    }
+    return $rows
+}
+
+# DECKS
+# The netlist holds only the kit cells that the listed blocks use, so a bench's own tie and
+# buffer cells are copied from the kit's standard-cell netlist
+set cell_library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+
+proc kit_cells {body} {
+    global env cell_library
+    set defined [regexp -all -inline -nocase {\n\.subckt\s+(sg13g2_\w+)} "\n[read_file $env(SIGNOFF_NETLIST)]"]
+    set library [read_file $cell_library]
+    set text ""
+    foreach cell [lsort -unique [regexp -all -inline -nocase {\msg13g2_\w+} $body]] {
+        if {[lsearch -exact -nocase $defined $cell] >= 0} {
+            continue
+        }
+        if {![regexp -nocase "\n(\\.subckt\\s+$cell\\s.*?\n\\.ends)" $library -> definition]} {
+            fail "$cell is not in $cell_library"
+        }
+        append text "$definition\n"
+    }
+    return $text
+}
+
+# A bench deck without its title line and with the corner's models, parameters and cells in
+# front, so that the same circuit runs as in the bench
+proc compose {name source options} {
+    global env folder
+    set lines [lrange [split [read_file $source] \n] 1 end]
+    set body [join [lsearch -all -inline -not -regexp $lines {^\.param\s+vdd=}] \n]
+    set text "* model bench $name at $env(SIGNOFF_CORNER)\n"
+    append text ".include $env(SIGNOFF_HEADER)\n"
+    append text ".include $env(SIGNOFF_NETLIST)\n"
+    append text [kit_cells $body]
+    append text "$options\n"
+    append text $body
+    write_file [file join $folder $name.sp] $text
+}
+
+compose record [file join $root benches sfdr.sp] $record_options
+compose hold_fit [file join $root benches model hold_fit.sp] $fit_options
+compose switch_fit [file join $root benches model switch_fit.sp] $fit_options
+
+# SIMULATIONS
+# The three decks run at once, each on one thread, so the record sets this bench's time
+cd $folder
+set runs {}
+foreach name {record hold_fit switch_fit} {
+    set channel [open [list |ngspice -b $name.sp >& $name.log] w]
+    lappend runs $name $channel
+}
+set failed {}
+foreach {name channel} $runs {
+    if {[catch {close $channel} reason]} {
+        lappend failed "$name ($reason)"
+    }
+}
+foreach {name channel} $runs {
+    set log [read_file $name.log]
+    foreach pattern {{(?mi)^\s*error} {Timestep too small} {(?i)aborted} {(?mi)^\s*fatal} {(?i)failed}} {
+        if {[regexp -- $pattern $log line]} {
+            lappend failed "$name: '[string trim $line]' in $name.log"
+            break
+        }
+    }
+}
+if {[llength $failed] > 0} {
+    fail "simulation failed: [join $failed {, }]"
+}
+
+# FIT
+proc fit {arguments} {
+    global root
+    if {[catch {exec tclsh [file join $root scripts model_fit.tcl] {*}$arguments 2>@1} output]} {
+        fail "fit $arguments: $output"
+    }
+    set parameters {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            fail "fit $arguments: unreadable line '$line'"
+        }
+        dict set parameters $name $value
+    }
+    return $parameters
+}
+
+set parameters [fit [list static static.txt]]
+
+# Each hold from its clk fall, shifted to start at zero time; the settling figures are the
+# mean of the negative and the positive step
+set settle_rows [read_columns settle.txt 1000]
+set sums {SETTLE_TAU 0.0 SLEW_RATE 0.0 HOLD_DELAY 0.0}
+foreach start $settle_starts {
+    set text ""
+    foreach row $settle_rows {
+        lassign $row time level
+        set elapsed [expr {$time - $start}]
+        if {$elapsed >= 0.0 && $elapsed <= $settle_length} {
+            append text [format "%.6e %.12e\n" $elapsed $level]
+        }
+    }
+    set path [format "settle_%.0fns.txt" [expr {$start * 1e9}]]
+    write_file $path $text
+    dict for {name value} [fit [list settle $path]] {
+        dict set sums $name [expr {[dict get $sums $name] + $value / 2.0}]
+    }
+}
+set parameters [dict merge $parameters $sums]
+
+# Tracking error against the source's level and slope, the slope by central differences
+set track_rows [read_columns track.txt 1000]
+set text ""
+for {set k 1} {$k < [llength $track_rows] - 1} {incr k} {
+    lassign [lindex $track_rows $k] time source sampled_time sampled
+    if {$time < $track_from || $time > $track_to} {
+        continue
+    }
+    lassign [lindex $track_rows [expr {$k - 1}]] time_before source_before
+    lassign [lindex $track_rows [expr {$k + 1}]] time_after source_after
+    set slope [expr {($source_after - $source_before) / ($time_after - $time_before)}]
+    append text [format "%.9e %.9e %.9e\n" $source $slope [expr {$source - $sampled}]]
+}
+write_file track_fit.txt $text
+set parameters [dict merge $parameters [fit [list switch track_fit.txt]]]
+dict set parameters NOISE_RMS $noise_rms
+
+set text "// Written by scripts/model_bench.tcl at $corner\n"
+dict for {name value} $parameters {
+    append text "localparam real $name = $value;\n"
+}
+write_file model_parameters.svh $text
+
+# MODEL RECORDS
+proc model_record {points cycles noise output} {
+    global root
+    set sources [list [file join $root model jh_sha_model.sv] [file join $root benches model jh_sha_model_tb.sv]]
+    set arguments [list -g2012 -I . -o model.vvp -Pjh_sha_model_tb.POINTS=$points \
+        -Pjh_sha_model_tb.CYCLES=$cycles -Pjh_sha_model_tb.NOISE_ON=$noise {*}$sources]
+    if {[catch {exec iverilog {*}$arguments 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    if {[catch {exec vvp -n model.vvp 2>@1} message] || ![string match "*record_points = $points*" $message]} {
+        fail "vvp: $message"
+    }
+    file rename -force model_record.txt $output
+}
+
+# The 4096-point record takes a prime number of cycles near 9.6875 MHz, so every sample
+# falls on a new phase of the tone
+model_record 64 31 0 model_64.txt
+model_record 4096 1987 1 model_4096.txt
+
+# SPECTRA
+proc spectrum {arguments} {
+    global root
+    if {[catch {exec tclsh [file join $root scripts spectrum.tcl] sfdr {*}$arguments 2>@1} output]} {
+        fail "spectrum $arguments: $output"
+    }
+    set figures {}
+    foreach line [split [string trim $output] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+set transistor [spectrum [list held.txt -bin 31]]
+set model [spectrum [list model_64.txt -bin 31]]
+set long [spectrum [list model_4096.txt -points 4096 -bin 1987]]
+
+# FIGURES
+dict for {name value} $parameters {
+    puts [format "fit_%s = %.6e" [string tolower $name] $value]
+}
+puts [format "transistor_sfdr_db = %.2f" [dict get $transistor sfdr_db]]
+puts [format "transistor_spur_bin = %d" [dict get $transistor spur_bin]]
+puts [format "model_sfdr_db = %.2f" [dict get $model sfdr_db]]
+puts [format "model_spur_bin = %d" [dict get $model spur_bin]]
+puts [format "sfdr_error_db = %.2f" [expr {abs([dict get $model sfdr_db] - [dict get $transistor sfdr_db])}]]
+puts [format "sndr_4096_db = %.2f" [dict get $long sndr_db]]
