@@ -91,7 +91,7 @@ distortion:
 RUN ?= the last signoff run of the working tree
 SPEC_RUNS := build/signoff/jiahold/spec
 SFDR_CORNER ?= slow_cold
-MODEL_CORNER ?= slow_hot
+MODEL_CORNER ?= slow_cold
 
 .PHONY: plots area model-fault
 plots:

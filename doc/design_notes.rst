@@ -221,3 +221,44 @@ The model bench's fit deck of the whole SHA stopped with 'unknown subckt: xtlo t
 
 - Cause: ``$SIGNOFF_NETLIST`` holds the listed blocks and the kit cells that they use, and a plain deck gets the rest from signoff. A command bench composes its own decks, so the tie cell of the bench was missing.
 - Fix: scripts/model_bench.tcl copies the definition of every kit cell that a composed deck names and the netlist lacks from the kit's standard-cell netlist.
+
+Tolerances of the model bench's transistor record
+-------------------------------------------------
+
+The SFDR record of the whole SHA at typ and fast_cold lies above 95 dB, where the tolerances move it by several dB (Simulation time). The model bench runs its own copy of the record, so we ran the SFDR deck with four settings at both corners (``signoff sim`` on scratch copies of the deck, extracted core, one run each):
+
+==============================  ==========  ==========
+Setting                         typ (dB)    fast_cold
+==============================  ==========  ==========
+reltol 1e-3 (sfdr bench, CI)    96.0        108.3
+reltol 1e-3, 0.2 ns max step    93.6        --
+reltol 1e-3, sample breakpoints 95.5        108.0
+reltol 3e-4                     100.4       105.9
+reltol 1e-4                     100.2       106.8
+==============================  ==========  ==========
+
+- The third harmonic (bin 29) was the largest spur in every run. From 3e-4 to 1e-4 the figure moved by 0.2 dB at typ and 0.8 dB at fast_cold, so the model bench's record and its fit decks use ``reltol=3e-4``. The record then takes about 1.7 times the sfdr bench's time, and 1e-4 took 2.8 times.
+- A breakpoint at every sampling instant (so that the held value is a solved time point, not an interpolation) changed the figure by less than 1 dB, so the spread is not an interpolation error.
+
+Model against the transistors
+-----------------------------
+
+With the first model bench the model's SFDR agreed with the transistors at typ (100.1 dB against 100.4 dB, both at the bench's tolerances) and missed by 5.9 dB at slow_hot, where the model read 91.3 dB and the transistor record 85.4 dB, both with the third harmonic as the largest spur. The model's hold path is a fifth-order polynomial fitted to 21 held DC levels, and its sampling switch a tracking time constant that varies with the input.
+
+- The fitted polynomial leaves 1.4 uV rms on the DC levels, so the static transfer is well measured. Its third harmonic is 12 uV at the tone's amplitude, and the transistor record's is 24 uV.
+- First attempt, the switch: the tracking error of the whole SHA's input network (S1, Cs, S2, S3 and the test taps on A, in a long track phase) against the tone gives a second-order term of 1.05 ps/V^2, which makes a third harmonic near -110 dBc. The input network does not carry the missing part. The fit deck went back to the core alone, which runs in well under a minute against about ten for the whole SHA.
+- Diagnosis: a record whose input holds each sample of the tone as a DC level through its track phase (the same 64 samples, no slope while tracking) gave 88.2 dB at slow_hot. So about half of the missing harmonic comes from the order of the samples, and half from the input's slope at the sampling edge. The end of each track phase still carries about 1.3% of the previous held value, because S4 does not fully reset the outputs at slow_hot, and a large step leaves a slow tail of 30 to 140 uV between 20 ns and 24 ns into hold, which grows with the step much faster than linearly.
+- Second attempt, the sample order: the DC levels were taken from 24 samples of the tone itself, so each level followed one of nearly the opposite sign. The fit then left 5.9 to 6.3 uV rms at every corner, because the held value depends on the previous sample as well as on its own, and the model missed by 5.2 dB at slow_hot and by 3 to 14 dB at slow_cold from one run to the next. The random order was restored.
+- The same run also tried a 0.25 ns maximum step in the fit deck, to save time. With it in place of 0.1 ns the static fit lost its precision at the corners above 95 dB (typ read 90.9 dB against 100.4 dB), and with 0.1 ns and the same order typ read 103.8 dB, so the fit deck keeps the 0.1 ns step.
+
+In the CI run of commit 8aba081 (random order, 0.1 ns, the core alone in the switch fit) the model read 100.09, 91.28, 102.89 and 101.40 dB at typ, slow_hot, slow_cold and fast_cold, against 100.42, 85.42, 85.03 and 105.94 dB on the transistors, so the row is met at typ only (0.33 dB) and missed by 5.86, 17.87 and 4.54 dB. At slow_cold the fitted static transfer gives only 3.2 uV of third harmonic at the tone's amplitude, against 25 uV in the transistor record, so the memory and slope terms set the transistors' third harmonic almost alone.
+
+What the model lacks is a hold phase that starts from the previous sample's residue with a settling tail that grows with the step, and a sampling error that follows the input slope. Both need a fit from a sampled tone rather than from DC levels. The model_sfdr row stays in signoff/pending with these figures.
+
+CI time with the model and the top
+----------------------------------
+
+With the model bench and the testmode bench added, `.ci/run` took 54 min 12 s on 8 cores (commit 8aba081), against 27 min 48 s before, and the spec check 47 min 55 s.
+
+- Cause: the two benches add about 150 minutes of run time to the 220 of the others. The model bench's transistor record runs at ``reltol=3e-4`` (about 1.7 times the sfdr bench's time, Tolerances of the model bench's transistor record) with its fit decks beside it, 20 min a corner. The testmode bench simulates the whole top with the sequencer's 65 cells for 52 clock periods, 17 to 19 min a corner. signoff starts runs in the order of the locked rows, so both start after the 30 offset samples.
+- Not repaired: the 30 min aim is missed. By our estimate, not run, trimming the benches that already pass (the wake-up of the step deck, the records of the feedthrough deck, the samples of the stress deck) would save about half an hour of run time, four minutes on 8 cores, and the model record cannot go back to the configuration's tolerances without losing its figure above 95 dB.

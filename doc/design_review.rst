@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6.
+The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6. The cases M1 to M4 come from the model, the sequencer and the top in test mode, as they were built.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,23 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - moderate
      - 16 wake-up samples, chosen from the measured convergence, and the drift taken as the spread of the common mode over the record.
      - Project row ``cm_drift``, the same case as L4.
+   * - M1
+     - The model's hold path, fitted to held DC levels, gives 91.3 dB SFDR at slow_hot where the transistors give 85.4 dB, because the hold phase remembers the previous sample and the sampling error follows the input's slope.
+     - serious
+     - None yet. Two attempts (the whole input network in the switch fit, the DC levels in the tone's order) are recorded in the design notes (Model against the transistors).
+     - model bench at every corner, row model_sfdr, pending.
+   * - M2
+     - A TEST_EN held high through RST_N started a test sequence after the reset, with no new request.
+     - moderate
+     - The synchroniser resets to the high level.
+     - sequencer bench (reset case) and its reset test.
+   * - M3
+     - The tester's gain read against the nominal 500 mV span carries the drop of the references' source impedance, 1% with 10 ohm, and hides the SHA's own gain error of 0.04%.
+     - moderate
+     - The testmode bench and the datasheet take the span measured at the VREFP and VREFN pins. The level error row keeps the nominal levels, so the drop still counts against it.
+     - testmode bench (``reference_span_mv``, ``tester_gain_error_pct``).
+   * - M4
+     - Two selections change at the same falling clock edge with no break before make from the sequencer (SEL_POS fell 70 ps before SEL_NEG rose at typ).
+     - minor
+     - None needed: jh_clkgen passes a selection to its tap switch only while the clock is high, through latches that are transparent while it is low, so both tap switches are open while the selection changes.
+     - testmode bench, which checks that each read sample saw its own selection alone.
