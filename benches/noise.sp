@@ -63,6 +63,12 @@ xhold_s1p xsha.xcore.xinput_p.xcore.gate held
 xhold_s1p_bottom xsha.xcore.xinput_p.xcore.boot_bottom held
 xhold_s1n xsha.xcore.xinput_n.xcore.gate held
 xhold_s1n_bottom xsha.xcore.xinput_n.xcore.boot_bottom held
+xhold_s2p xsha.xs2p.gate held
+xhold_s2p_bottom xsha.xs2p.boot_bottom held
+xhold_s2n xsha.xs2n.gate held
+xhold_s2n_bottom xsha.xs2n.boot_bottom held
+xhold_s2x xsha.xs2x.gate held
+xhold_s2x_bottom xsha.xs2x.boot_bottom held
 xhold_s3p xsha.xs3p.xcore.gate held
 xhold_s3p_bottom xsha.xs3p.xcore.boot_bottom held
 xhold_s3n xsha.xs3n.xcore.gate held
@@ -106,8 +112,8 @@ xhold_neg_latch xsha.xclk.xneg_latch.qint held
 * because the kit's isolbox diode has a spurious root that pulls a plate to -0.85 V.
 * A pinned gate that a phase drives can also pull the operating point elsewhere, so each
 * phase releases the holders of its driven gates.
-set both = ( cmc p1 p1e p1s p2 pt_short pt_pos pt_neg tm_latch short_latch pos_latch neg_latch s1p_bottom s1n_bottom s3p_bottom s3n_bottom s4_bottom s5_bottom refresh_vcm_p_bottom refresh_vbl_p_bottom refresh_vcm_n_bottom refresh_vbl_n_bottom share_out_p_bottom share_cmc_p_bottom share_out_n_bottom share_cmc_n_bottom )
-set track_only = ( s1p s1n s4 s5 refresh_vcm_p refresh_vbl_p refresh_vcm_n refresh_vbl_n )
+set both = ( cmc p1 p1e p1s p2 pt_short pt_pos pt_neg tm_latch short_latch pos_latch neg_latch s1p_bottom s1n_bottom s2p_bottom s2n_bottom s2x_bottom s3p_bottom s3n_bottom s4_bottom s5_bottom refresh_vcm_p_bottom refresh_vbl_p_bottom refresh_vcm_n_bottom refresh_vbl_n_bottom share_out_p_bottom share_cmc_p_bottom share_out_n_bottom share_cmc_n_bottom )
+set track_only = ( s1p s1n s2p s2n s2x s4 s5 refresh_vcm_p refresh_vbl_p refresh_vcm_n refresh_vbl_n )
 set hold_only = ( xp xn s3p s3n share_out_p share_cmc_p share_out_n share_cmc_n )
 set free = ( outp outn xsha.o1p xsha.o1n xsha.ap xsha.an xsha.vcmi xsha.vbl )
 

@@ -5,16 +5,19 @@
 * copy 1 sees a 1 us ramp from zero; copy 2 sees the final supply from the start
 vramp vdd1 0 pwl(0 0 1u {vdd})
 vflat vdd2 0 {vdd}
+vcm vcms 0 0.6
+rcm vcms vcm 100
 
 * BIAS WITH ITS AMPLIFIER LOAD
-xb1 vbp1 vbpc1 vbnc1 vbl1 vcmi1 vdd1 0 jh_bias
-xa1 vcmi1 vcmi1 op1 on1 o1p1 o1n1 vbl1 vbp1 vbpc1 vbnc1 vdd1 0 jh_ota
-xb2 vbp2 vbpc2 vbnc2 vbl2 vcmi2 vdd2 0 jh_bias
-xa2 vcmi2 vcmi2 op2 on2 o1p2 o1n2 vbl2 vbp2 vbpc2 vbnc2 vdd2 0 jh_ota
+* the loads take the CMFB reference as their gate, so each copy's outputs sit near VCM
+xb1 vbp1 vbpc1 vbnc1 vbn1 vcmi1 vdd1 0 jh_bias
+xa1 vcmi1 vcmi1 op1 on1 o1p1 o1n1 vbl1 vbl1 vcm vbp1 vbpc1 vbnc1 vbn1 vdd1 0 jh_ota
+xb2 vbp2 vbpc2 vbnc2 vbn2 vcmi2 vdd2 0 jh_bias
+xa2 vcmi2 vcmi2 op2 on2 o1p2 o1n2 vbl2 vbl2 vcm vbp2 vbpc2 vbnc2 vbn2 vdd2 0 jh_ota
 
 * ZERO-CURRENT STATE OF COPY 2
 * every PMOS gate at the supply, every NMOS gate and the start-up node at ground
-.ic v(vbp2)={vdd} v(vbpc2)={vdd} v(vbl2)={vdd} v(xb2.sr)={vdd} v(xb2.vbn)=0 v(xb2.rs)=0
+.ic v(vbp2)={vdd} v(vbpc2)={vdd} v(vbl2)={vdd} v(xb2.sr)={vdd} v(vbn2)=0 v(xb2.rs)=0
 + v(vbnc2)=0 v(vcmi2)=0 v(xb2.st)=0
 
 .tran 2n 5u uic

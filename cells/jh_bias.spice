@@ -1,5 +1,5 @@
 * JH_BIAS CONSTANT-GM BIAS, CASCODE BIASES AND VCMI
-.subckt jh_bias vbp vbpc vbnc vbl vcmi vdd vss
+.subckt jh_bias vbp vbpc vbnc vbn vcmi vdd vss
 
 * CONSTANT-GM CORE
 * the unit current is 22 uA at typical, and every PMOS source in the amplifier is a multiple of xmpd
@@ -17,16 +17,11 @@ xmsk vbp st vss vss sg13_lv_nmos w=1u l=0.5u                 ; kick
 
 * NMOS CASCODE BIAS
 xmp1 vbnc vbp vdd vdd sg13_lv_pmos w=10u l=0.5u
-xmnc vbnc vbnc vss vss sg13_lv_nmos w=1.2u l=2u              ; weak diode, 0.70 V at typical
+xmnc vbnc vbnc vss vss sg13_lv_nmos w=1.6u l=2u              ; weak diode, 0.64 V at typical, leaves the NMOS cascodes room at 1.08 V
 
 * PMOS CASCODE BIAS
 xmn3 vbpc vbn vss vss sg13_lv_nmos w=4u l=1u
 xmpc vbpc vbpc vdd vdd sg13_lv_pmos w=3.6u l=1u              ; weak diode, 0.45 V at typical
-
-* CMFB REFERENCE
-* replica of the output-stage load at 1/25 of its current
-xmn4 vbl vbn vss vss sg13_lv_nmos w=4u l=1u
-xmpl vbl vbl vdd vdd sg13_lv_pmos w=4.8u l=0.2u
 
 * INPUT COMMON MODE
 * replica of one input device at its current density, below a drop that keeps the tail saturated

@@ -9,22 +9,25 @@ xcore inp inn ap an xp xn p1s vdda vss jh_core
 xtest vrefp vrefn ap an pt_short pt_pos pt_neg vdda vss jh_testin
 
 * BOTTOM-PLATE SWITCHES (S2)
-* VCMI sits low, so plain NMOS devices keep 0.2 V of overdrive at slow_cold
-xs2p xp p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2         ; 300 ohm at slow_cold
-xs2n xn p1e vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
-xs2x xp p1e xn vss sg13_lv_nmos w=10u l=0.13u ng=2           ; equalises the pair
+* S2 carries Cs times the input slope as it opens. A plain device at VCMI's level had
+* 0.15 V of overdrive at slow_cold, and its current-dependent resistance made a third harmonic.
+* X floats in hold, so every S2 charges its well from VCMI: a follower on X leaks into the
+* grounded well and its noise integrates on Cs.
+xs2p xp vcmi vcmi vcmi p1e vdda vss jh_bootcore w=10u
+xs2n xn vcmi vcmi vcmi p1e vdda vss jh_bootcore w=10u
+xs2x xp xn vcmi vcmi p1e vdda vss jh_bootcore w=10u          ; equalises the pair
 
 * FEEDBACK AND RESET SWITCHES (S3, S4, S5)
 xs3p outp ap p2 vdda vss jh_bootsw w=40u
 xs3n outn an p2 vdda vss jh_bootsw w=40u
 xs4 outp outn p1 vdda vss jh_bootsw w=4u
-xs5 o1p o1n p1 vdda vss jh_bootsw w=2u                       ; stops the first stage railing on its offset
+xs5 o1p o1n p1 vdda vss jh_bootsw w=8u                       ; clears the held sample within track at slow_cold
 
 * AMPLIFIER
 * xp faces the inverting input, so Cs closes the loop around each output
-xota xn xp outp outn o1p o1n cmc vbp vbpc vbnc vdda vss jh_ota
+xota xn xp outp outn o1p o1n cmc vbl vcm vbp vbpc vbnc vbn vdda vss jh_ota
 xcmfb outp outn cmc vcm vbl p1 p2 vdda vss jh_cmfb
-xbias vbp vbpc vbnc vbl vcmi vdda vss jh_bias
+xbias vbp vbpc vbnc vbn vcmi vdda vss jh_bias
 
 * WIRE LOADS
 * routes outside the drawn core, estimated from the floorplan at 0.2 fF/um of routed metal
