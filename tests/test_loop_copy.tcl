@@ -118,15 +118,34 @@ proc add_element {path number text elementsName} {
     dict set elements $name [element $path $number $text]
 }
 
+# A break line is 'break INSTANCE NET NET', the instance, its net in the cell and its net in the copy
+proc add_break {path number comment breaksName} {
+    upvar 1 $breaksName breaks
+    if {![regexp {^break\s+(\S+)\s+(\S+)\s+(\S+)$} [string tolower $comment] -> instance net replacement]} {
+        refuse $path $number "a break line is 'break INSTANCE NET NET'"
+    }
+    set key [list $instance $net]
+    if {[dict exists $breaks $key]} {
+        refuse $path $number "break $instance $net is given twice"
+    }
+    dict set breaks $key [dict create net $replacement line $number]
+}
+
+# A copy of a cell inside the deck declares its breaks in its own body
 proc read_cell {path name} {
     set ports {}
     set elements {}
+    set breaks {}
     set inside 0
     set closed 0
     foreach entry [read_lines $path] {
         lassign $entry number text
         set first [string tolower [lindex [split $text] 0]]
         if {[string index $text 0] eq "*"} {
+            set comment [string trim [string range $text 1 end]]
+            if {$inside && [lindex [split $comment] 0] eq "break"} {
+                add_break $path $number $comment breaks
+            }
             continue
         }
         if {!$inside} {
@@ -159,19 +178,34 @@ proc read_cell {path name} {
     if {[llength $ports] == 0 || [dict size $elements] == 0} {
         refuse $path "" ".subckt $name has no ports or no instances"
     }
-    return [dict create ports $ports elements $elements]
+    return [dict create ports $ports elements $elements breaks $breaks]
 }
 
 # The copy is the deck section that holds the break lines ('* break INSTANCE NET NET'),
 # from its heading in capitals to the next heading or dot line. Only that section is read
-# as elements, because the rest of the deck holds control lines.
+# as elements, because the rest of the deck holds control lines. Subcircuits of the deck
+# are skipped here and read by name when a wrap or copy line names them.
 proc read_copy {path} {
     set sections {{}}
     set breaks {}
     set wraps {}
+    set copies {}
     set break_sections {}
+    set inside 0
     foreach entry [lrange [read_lines $path] 1 end] {
         lassign $entry number text
+        set first [string tolower [lindex [split $text] 0]]
+        if {$inside} {
+            if {$first eq ".ends"} {
+                set inside 0
+            }
+            continue
+        }
+        if {$first eq ".subckt"} {
+            set inside 1
+            lappend sections {}
+            continue
+        }
         set heading [expr {[llength $sections] - 1}]
         if {[string index $text 0] eq "*"} {
             set comment [string trim [string range $text 1 end]]
@@ -185,15 +219,16 @@ proc read_copy {path} {
                     refuse $path $number "wrap $instance is given twice"
                 }
                 dict set wraps $instance [dict create cell $cell wrapper $wrapper line $number]
+            } elseif {[lindex [split $comment] 0] eq "copy"} {
+                if {![regexp {^copy\s+(\S+)\s+(\S+)\s+(\S+)$} [string tolower $comment] -> instance cell copy]} {
+                    refuse $path $number "a copy line is 'copy INSTANCE CELL SUBCIRCUIT'"
+                }
+                if {[dict exists $copies $instance]} {
+                    refuse $path $number "copy $instance is given twice"
+                }
+                dict set copies $instance [dict create cell $cell copy $copy line $number]
             } elseif {[lindex [split $comment] 0] eq "break"} {
-                if {![regexp {^break\s+(\S+)\s+(\S+)\s+(\S+)$} [string tolower $comment] -> instance net replacement]} {
-                    refuse $path $number "a break line is 'break INSTANCE NET NET'"
-                }
-                set key [list $instance $net]
-                if {[dict exists $breaks $key]} {
-                    refuse $path $number "break $instance $net is given twice"
-                }
-                dict set breaks $key [dict create net $replacement line $number]
+                add_break $path $number $comment breaks
                 if {$heading ni $break_sections} {
                     lappend break_sections $heading
                 }
@@ -214,7 +249,15 @@ proc read_copy {path} {
     foreach entry [lindex $sections [lindex $break_sections 0]] {
         add_element $path {*}$entry elements
     }
-    return [dict create elements $elements breaks $breaks wraps $wraps]
+    if {$inside} {
+        refuse $path "" "a .subckt has no .ends"
+    }
+    foreach instance [dict keys $copies] {
+        if {[dict exists $wraps $instance]} {
+            refuse $path [dict get $copies $instance line] "$instance is both wrapped and copied"
+        }
+    }
+    return [dict create elements $elements breaks $breaks wraps $wraps copies $copies]
 }
 
 # COMPARISON
@@ -239,6 +282,123 @@ proc same_value {first second} {
         return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}]
     }
     return [expr {[string map {" " ""} $first] eq [string map {" " ""} $second]}]
+}
+
+# Nets of a cell that are not its ports
+proc internal_nets {ports elements} {
+    set internal {}
+    dict for {instance element} $elements {
+        foreach net [dict get $element nets] {
+            if {$net ni $ports && $net ni $internal} {
+                lappend internal $net
+            }
+        }
+    }
+    return $internal
+}
+
+proc check_breaks {name ports internal originals breaks} {
+    set problems {}
+    dict for {key declared} $breaks {
+        lassign $key instance net
+        set replacement [dict get $declared net]
+        set line [dict get $declared line]
+        if {![dict exists $originals $instance]} {
+            lappend problems "$instance: break at line $line names an instance that $name does not have"
+        } elseif {$net ni [dict get $originals $instance nets]} {
+            lappend problems "$instance: break at line $line names $net, which is not on $instance in $name"
+        }
+        if {$replacement in $ports || $replacement in $internal} {
+            lappend problems "$instance: break at line $line replaces $net with $replacement, which is a net of $name"
+        }
+    }
+    return $problems
+}
+
+# Every instance of the cell against its copy. port_nets gives the net of the copy that
+# stands for each port, and shorted the ports that the copy joins to a wrong net.
+proc compare_elements {name ports originals copies breaks port_nets shorted} {
+    set problems {}
+    dict for {instance original} $originals {
+        if {![dict exists $copies $instance]} {
+            lappend problems "$instance: in $name but missing from the copy"
+            continue
+        }
+        set copied [dict get $copies $instance]
+        set at "line [dict get $copied line]"
+        if {[dict get $original cell] ne [dict get $copied cell]} {
+            lappend problems "$instance ($at): cell [dict get $original cell] in $name, [dict get $copied cell] in the copy"
+        }
+        set parameters [dict get $original parameters]
+        set copied_parameters [dict get $copied parameters]
+        foreach key [lsort -unique [concat [dict keys $parameters] [dict keys $copied_parameters]]] {
+            if {![dict exists $copied_parameters $key]} {
+                lappend problems "$instance ($at): $key=[dict get $parameters $key] in $name, absent from the copy"
+            } elseif {![dict exists $parameters $key]} {
+                lappend problems "$instance ($at): $key=[dict get $copied_parameters $key] in the copy, absent from $name"
+            } elseif {![same_value [dict get $parameters $key] [dict get $copied_parameters $key]]} {
+                lappend problems "$instance ($at): $key=[dict get $parameters $key] in $name, $key=[dict get $copied_parameters $key] in the copy"
+            }
+        }
+        set nets [dict get $original nets]
+        set copied_nets [dict get $copied nets]
+        if {[llength $nets] != [llength $copied_nets]} {
+            lappend problems "$instance ($at): [llength $nets] nets in $name, [llength $copied_nets] in the copy"
+            continue
+        }
+        set pin 0
+        foreach net $nets copied_net $copied_nets {
+            incr pin
+            if {[dict exists $breaks [list $instance $net]]} {
+                set expected [dict get $breaks [list $instance $net] net]
+                set reason "$net in $name, broken to $expected"
+            } elseif {[dict exists $shorted $net]} {
+                lappend problems "$instance ($at): pin $pin is port $net of $name, but $copied_net in the copy,\
+                    [dict get $shorted $net]"
+                continue
+            } elseif {$net in $ports} {
+                set expected [dict get $port_nets $net]
+                if {$expected eq $net} {
+                    set reason "port $net of $name"
+                } else {
+                    set reason "port $net of $name, on $expected elsewhere in the copy"
+                }
+            } else {
+                set expected $net
+                set reason "$net in $name"
+            }
+            if {$copied_net ne $expected} {
+                lappend problems "$instance ($at): pin $pin is $reason, but $copied_net in the copy"
+            }
+        }
+    }
+    dict for {instance copied} $copies {
+        if {![dict exists $originals $instance]} {
+            lappend problems "$instance (line [dict get $copied line]): in the copy but not in $name"
+        }
+    }
+    return $problems
+}
+
+# A subcircuit of the deck that stands for a cell one level down. It keeps the cell's
+# ports in order, so the only differences allowed are its own breaks.
+proc compare_subcircuit {cell_path deck_path copy_name} {
+    set name [file rootname [file tail $cell_path]]
+    set cell [read_cell $cell_path $name]
+    set copy [read_cell $deck_path $copy_name]
+    set ports [dict get $cell ports]
+    set originals [dict get $cell elements]
+    set breaks [dict get $copy breaks]
+    if {[dict get $copy ports] ne $ports} {
+        return [list "ports are '$ports' in $name, '[dict get $copy ports]' in $copy_name"]
+    }
+    set port_nets {}
+    foreach port $ports {
+        dict set port_nets $port $port
+    }
+    set problems [check_breaks $name $ports [internal_nets $ports $originals] $originals $breaks]
+    lappend problems {*}[compare_elements $name $ports $originals [dict get $copy elements] $breaks $port_nets {}]
+    return $problems
 }
 
 proc compare {cell_path deck_path} {
@@ -280,30 +440,32 @@ proc compare {cell_path deck_path} {
         }
     }
 
-    # Nets of the cell
-    set internal {}
-    dict for {instance original} $originals {
-        foreach net [dict get $original nets] {
-            if {$net ni $ports && $net ni $internal} {
-                lappend internal $net
-            }
+    # Copies one level down
+    # The cell of a copied instance is read from the folder of this cell.
+    dict for {instance declared} [dict get $copy copies] {
+        set line [dict get $declared line]
+        set inner_cell [dict get $declared cell]
+        set inner_copy [dict get $declared copy]
+        if {![dict exists $originals $instance]} {
+            lappend problems "$instance: copy at line $line names an instance that $name does not have"
+            continue
+        }
+        if {[dict get $originals $instance cell] ne $inner_cell} {
+            lappend problems "$instance: copy at line $line names $inner_cell, but $instance is\
+                [dict get $originals $instance cell] in $name"
+            continue
+        }
+        set inner_path [file join [file dirname $cell_path] $inner_cell.spice]
+        foreach problem [compare_subcircuit $inner_path $deck_path $inner_copy] {
+            lappend problems "$instance, $inner_copy against $inner_cell: $problem"
+        }
+        if {[dict exists $copies $instance] && [dict get $copies $instance cell] eq $inner_copy} {
+            dict set copies $instance cell $inner_cell
         }
     }
 
-    # Breaks
-    dict for {key declared} $breaks {
-        lassign $key instance net
-        set replacement [dict get $declared net]
-        set line [dict get $declared line]
-        if {![dict exists $originals $instance]} {
-            lappend problems "$instance: break at line $line names an instance that $name does not have"
-        } elseif {$net ni [dict get $originals $instance nets]} {
-            lappend problems "$instance: break at line $line names $net, which is not on $instance in $name"
-        }
-        if {$replacement in $ports || $replacement in $internal} {
-            lappend problems "$instance: break at line $line replaces $net with $replacement, which is a net of $name"
-        }
-    }
+    set internal [internal_nets $ports $originals]
+    lappend problems {*}[check_breaks $name $ports $internal $originals $breaks]
 
     # Expected net of every pin, with the ports' nets taken from the copy
     set tied {}
@@ -318,6 +480,10 @@ proc compare {cell_path deck_path} {
             }
         }
     }
+    set replacements {}
+    dict for {key declared} $breaks {
+        lappend replacements [dict get $declared net]
+    }
     set port_nets {}
     set shorted {}
     dict for {port uses} $tied {
@@ -327,10 +493,6 @@ proc compare {cell_path deck_path} {
         }
         set chosen [lindex [lsort -stride 2 -index 1 -integer -decreasing $counts] 0]
         dict set port_nets $port $chosen
-        set replacements {}
-        dict for {key declared} $breaks {
-            lappend replacements [dict get $declared net]
-        }
         if {$chosen in $internal} {
             dict set shorted $port "an internal net of $name"
         } elseif {$chosen in $replacements} {
@@ -340,61 +502,7 @@ proc compare {cell_path deck_path} {
         }
     }
 
-    # Instances
-    dict for {instance original} $originals {
-        if {![dict exists $copies $instance]} {
-            lappend problems "$instance: in $name but missing from the copy"
-            continue
-        }
-        set copied [dict get $copies $instance]
-        set at "line [dict get $copied line]"
-        if {[dict get $original cell] ne [dict get $copied cell]} {
-            lappend problems "$instance ($at): cell [dict get $original cell] in $name, [dict get $copied cell] in the copy"
-        }
-        set parameters [dict get $original parameters]
-        set copied_parameters [dict get $copied parameters]
-        foreach key [lsort -unique [concat [dict keys $parameters] [dict keys $copied_parameters]]] {
-            if {![dict exists $copied_parameters $key]} {
-                lappend problems "$instance ($at): $key=[dict get $parameters $key] in $name, absent from the copy"
-            } elseif {![dict exists $parameters $key]} {
-                lappend problems "$instance ($at): $key=[dict get $copied_parameters $key] in the copy, absent from $name"
-            } elseif {![same_value [dict get $parameters $key] [dict get $copied_parameters $key]]} {
-                lappend problems "$instance ($at): $key=[dict get $parameters $key] in $name, $key=[dict get $copied_parameters $key] in the copy"
-            }
-        }
-        set nets [dict get $original nets]
-        set copied_nets [dict get $copied nets]
-        if {[llength $nets] != [llength $copied_nets]} {
-            lappend problems "$instance ($at): [llength $nets] nets in $name, [llength $copied_nets] in the copy"
-            continue
-        }
-        set pin 0
-        foreach net $nets copied_net $copied_nets {
-            incr pin
-            if {[dict exists $breaks [list $instance $net]]} {
-                set expected [dict get $breaks [list $instance $net] net]
-                set reason "$net in $name, broken to $expected"
-            } elseif {[dict exists $shorted $net]} {
-                lappend problems "$instance ($at): pin $pin is port $net of $name, but $copied_net in the copy,\
-                    [dict get $shorted $net]"
-                continue
-            } elseif {$net in $ports} {
-                set expected [dict get $port_nets $net]
-                set reason "port $net of $name, on $expected elsewhere in the copy"
-            } else {
-                set expected $net
-                set reason "$net in $name"
-            }
-            if {$copied_net ne $expected} {
-                lappend problems "$instance ($at): pin $pin is $reason, but $copied_net in the copy"
-            }
-        }
-    }
-    dict for {instance copied} $copies {
-        if {![dict exists $originals $instance]} {
-            lappend problems "$instance (line [dict get $copied line]): in the copy but not in $name"
-        }
-    }
+    lappend problems {*}[compare_elements $name $ports $originals $copies $breaks $port_nets $shorted]
     return $problems
 }
 
@@ -473,10 +581,25 @@ check_refused "no break lines" [run $cell [case no_breaks.sp]] "no_breaks.sp: no
 check_refused "missing copy" [run $cell [case absent.sp]] "absent.sp: cannot open"
 check_refused "missing cell" [run [file join $cases absent jh_sha.spice] [case copy.sp]] "jh_sha.spice: cannot open"
 
+# Amplifier copied one level down, compared with jh_ota.spice beside jh_sha.spice
+set result [run $cell [case ota_copy.sp]]
+check "amplifier copy" {[dict get $result code] == 0 && [dict get $result output] eq ""} [dict get $result output]
+check_refused "amplifier size changed" [run $cell [case ota_parameter_changed.sp]] \
+    "xota, jh_ota_loop against jh_ota: xmsr (line 38): l=4u in jh_ota, l=2u in the copy"
+check_refused "amplifier device missing" [run $cell [case ota_instance_missing.sp]] \
+    "xota, jh_ota_loop against jh_ota: xmsd: in jh_ota but missing from the copy"
+check_refused "amplifier break not made" [run $cell [case ota_break_missing.sp]] \
+    "xota, jh_ota_loop against jh_ota: xmsn (line 12): pin 2 is ncm in jh_ota, broken to ncmg, but ncm in the copy"
+check_refused "amplifier ports reordered" [run $cell [case ota_ports_changed.sp]] \
+    "xota, jh_ota_loop against jh_ota: ports are 'inp inn"
+check_refused "amplifier copy not declared" [run $cell [case ota_undeclared.sp]] \
+    "xota (line 62): cell jh_ota in jh_sha, jh_ota_loop in the copy"
+check_refused "amplifier copy absent" [run $cell [case ota_copy_absent.sp]] "ota_copy_absent.sp: no .subckt jh_ota_probe"
+
 # LOOP BENCH
 
 set result [run [file join $root cells jh_sha.spice] [file join $root benches loop.sp]]
-check "loop bench copy of jh_sha" {[dict get $result code] == 0 && [dict get $result output] eq ""} \
+check "loop bench copies of jh_sha and jh_ota" {[dict get $result code] == 0 && [dict get $result output] eq ""} \
     "\n[dict get $result output]"
 
 puts "$passed passed, $failed failed"

@@ -22,9 +22,9 @@ xs5 o1p o1n p1 vdda vss jh_bootsw w=2u                       ; stops the first s
 
 * AMPLIFIER
 * xp faces the inverting input, so Cs closes the loop around each output
-xota xn xp outp outn o1p o1n cmc vbp vbpc vbnc vdda vss jh_ota
+xota xn xp outp outn o1p o1n cmc vbl vcm vbp vbpc vbnc vbn vdda vss jh_ota
 xcmfb outp outn cmc vcm vbl p1 p2 vdda vss jh_cmfb
-xbias vbp vbpc vbnc vbl vcmi vdda vss jh_bias
+xbias vbp vbpc vbnc vbn vcmi vdda vss jh_bias
 
 * WIRE LOADS
 * estimated from the floorplan: 0.2 fF/um of routed metal

@@ -23,9 +23,9 @@ xs3p outp ap p2 vdda 0 jh_bootsw w=40u
 xs3n outn an p2 vdda 0 jh_bootsw w=40u
 xs4 outp outn p1 vdda 0 jh_bootsw w=4u
 xs5 o1p o1n p1 vdda 0 jh_bootsw w=2u
-xota xn xp otap otan o1p o1n cmco vbp vbpc vbnc vdda 0 jh_ota
+xota xn xp otap otan o1p o1n cmco vbl vcm vbp vbpc vbnc vbn vdda 0 jh_ota
 xcmfb outp outn cmcf vcm vbl p1 p2 vdda 0 jh_cmfb
-xbias vbp vbpc vbnc vbl vcmi vdda 0 jh_bias
+xbias vbp vbpc vbnc vbn vcmi vdda 0 jh_bias
 xwap ap 0 cparasitic c=40f
 xwan an 0 cparasitic c=40f
 xwxp xp 0 cparasitic c=20f
