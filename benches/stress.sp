@@ -15,7 +15,22 @@ rrefn vrefns vrefn 10
 * CLOCK
 vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n)
 rclk clks clk 50
-xtlo tlo vddd 0 sg13g2_tielo
+
+* TEST CONTROLS
+* Eight samples in normal mode, then two each of SHORT, POS and NEG. Every change
+* lands at a clk fall, as the sequencer makes it.
+vtm tms 0 pwl(0 0 380n 0 380.2n {vddd})
+vshort shorts 0 pwl(0 0 380n 0 380.2n {vddd} 480n {vddd} 480.2n 0)
+vpos poss 0 pwl(0 0 480n 0 480.2n {vddd} 580n {vddd} 580.2n 0)
+vneg negs 0 pwl(0 0 580n 0 580.2n {vddd})
+rtm tms tmd 50
+rshort shorts shortd 50
+rpos poss posd 50
+rneg negs negd 50
+xbtm tm tmd vddd 0 sg13g2_buf_1
+xbshort sel_short shortd vddd 0 sg13g2_buf_1
+xbpos sel_pos posd vddd 0 sg13g2_buf_1
+xbneg sel_neg negd vddd 0 sg13g2_buf_1
 
 * INPUT
 * full scale with the sign flipped every sample, so S3 closes on the widest
@@ -26,17 +41,38 @@ rinp inps inp 50
 rinn inns inn 50
 
 * DEVICE AND NEXT STAGE
-xsha inp inn outp outn vcm vrefp vrefn clk tlo tlo tlo tlo vdda vddd 0 jh_sha
+xsha inp inn outp outn vcm vrefp vrefn clk tm sel_short sel_pos sel_neg vdda vddd 0 jh_sha
 xlp outp 0 cap_cmim w=25.8u l=25.8u
 xln outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 * BOOSTED SWITCHES
-* core instance, input, output and enable of S1 and S3
-set switches = ( xsha.xcore.xinput_p.xcore inp xsha.ap xsha.p1s )
-set switches = ( $switches xsha.xcore.xinput_n.xcore inn xsha.an xsha.p1s )
-set switches = ( $switches xsha.xs3p.xcore outp xsha.ap xsha.p2 )
-set switches = ( $switches xsha.xs3n.xcore outn xsha.an xsha.p2 )
+* Group, core instance, then the nets on its in, fin, out, fout and en pins. The jh_bootsw
+* wrappers tie fin to in and fout to out.
+set switches = ( s1 xsha.xcore.xinput_p.xcore inp inp xsha.ap xsha.ap xsha.p1s )
+set switches = ( $switches s1 xsha.xcore.xinput_n.xcore inn inn xsha.an xsha.an xsha.p1s )
+set switches = ( $switches s2 xsha.xs2p xsha.xp xsha.vcmi xsha.vcmi xsha.vcmi xsha.p1e )
+set switches = ( $switches s2 xsha.xs2n xsha.xn xsha.vcmi xsha.vcmi xsha.vcmi xsha.p1e )
+set switches = ( $switches s2 xsha.xs2x xsha.xp xsha.vcmi xsha.xn xsha.vcmi xsha.p1e )
+set switches = ( $switches s3 xsha.xs3p.xcore outp outp xsha.ap xsha.ap xsha.p2 )
+set switches = ( $switches s3 xsha.xs3n.xcore outn outn xsha.an xsha.an xsha.p2 )
+set switches = ( $switches s4 xsha.xs4.xcore outp outp outn outn xsha.p1 )
+set switches = ( $switches s5 xsha.xs5.xcore xsha.o1p xsha.o1p xsha.o1n xsha.o1n xsha.p1 )
+set switches = ( $switches cmfb xsha.xcmfb.xs1p.xcore vcm vcm xsha.xcmfb.tp xsha.xcmfb.tp xsha.p1 )
+set switches = ( $switches cmfb xsha.xcmfb.xs2p.xcore xsha.vbl xsha.vbl xsha.xcmfb.bp xsha.xcmfb.bp xsha.p1 )
+set switches = ( $switches cmfb xsha.xcmfb.xs1n.xcore vcm vcm xsha.xcmfb.tn xsha.xcmfb.tn xsha.p1 )
+set switches = ( $switches cmfb xsha.xcmfb.xs2n.xcore xsha.vbl xsha.vbl xsha.xcmfb.bn xsha.xcmfb.bn xsha.p1 )
+set switches = ( $switches cmfb xsha.xcmfb.xs3p.xcore outp outp xsha.xcmfb.tp xsha.xcmfb.tp xsha.p2 )
+set switches = ( $switches cmfb xsha.xcmfb.xs4p xsha.cmc xsha.vbl xsha.xcmfb.bp xsha.vbl xsha.p2 )
+set switches = ( $switches cmfb xsha.xcmfb.xs3n.xcore outn outn xsha.xcmfb.tn xsha.xcmfb.tn xsha.p2 )
+set switches = ( $switches cmfb xsha.xcmfb.xs4n xsha.cmc xsha.vbl xsha.xcmfb.bn xsha.vbl xsha.p2 )
+set switches = ( $switches taps xsha.xtest.xshort_p.xcore xsha.xtest.tap_mid xsha.xtest.tap_mid xsha.ap xsha.ap xsha.pt_short )
+set switches = ( $switches taps xsha.xtest.xshort_n.xcore xsha.xtest.tap_mid xsha.xtest.tap_mid xsha.an xsha.an xsha.pt_short )
+set switches = ( $switches taps xsha.xtest.xpos_p.xcore xsha.xtest.tap_high xsha.xtest.tap_high xsha.ap xsha.ap xsha.pt_pos )
+set switches = ( $switches taps xsha.xtest.xpos_n.xcore xsha.xtest.tap_low xsha.xtest.tap_low xsha.an xsha.an xsha.pt_pos )
+set switches = ( $switches taps xsha.xtest.xneg_p.xcore xsha.xtest.tap_low xsha.xtest.tap_low xsha.ap xsha.ap xsha.pt_neg )
+set switches = ( $switches taps xsha.xtest.xneg_n.xcore xsha.xtest.tap_high xsha.xtest.tap_high xsha.an xsha.an xsha.pt_neg )
+set groups = ( s1 s2 s3 s4 s5 cmfb taps )
 
 * DEVICES OF JH_BOOTCORE
 * Name, drain, gate, source and body as in the cell. The enable inverters and their delay
@@ -54,68 +90,153 @@ set devices = ( $devices xfollow_in boot_bottom gate fin boot_bottom )
 set devices = ( $devices xfollow_out boot_bottom gate fout boot_bottom )
 set devices = ( $devices xswitch out gate in boot_bottom )
 
-* DISTINCT NODE PAIRS
-* Lists are read a row at a time. A pair that several devices or switches share is kept
-* once, and marked for every figure that it bounds.
-set figures = ( gs gd ds gb )
-let most = 4 * ($#switches / 4) * ($#devices / 5)
-foreach figure $figures
-  let {$figure}_member = vector(most) * 0
-end
-set keys = ( )
-set pairs = ( )
+* TRANSIENT
+* 20 ps steps resolve the edges of the bootstrap drivers
+set inner_nodes = ( gate boot_top boot_bottom enb enb_delayed cascode pass_gate )
 set switch = ( )
 foreach word $switches
   set switch = ( $switch $word )
-  if $#switch = 4
-    set core = $switch[1]
+  if $#switch = 7
+    set core = $switch[2]
+    foreach node $inner_nodes
+      save {$core}.{$node}
+    end
+    foreach node $switch[3-7]
+      save $node
+    end
+    set switch = ( )
+  end
+end
+save vdda vddd xsha.pt_short xsha.pt_pos xsha.pt_neg xsha.p1s
+tran 20p 680n 0 20p uic
+
+* TEST SELECTIONS
+* Each selection must reach its tap phase alone, with S1 open, or the taps are not
+* stressed as in test mode.
+let failures = 0
+let half = vecmax(v(vddd))/2
+set windows = ( xsha.pt_short 405n 480n xsha.pt_pos 505n 580n xsha.pt_neg 605n 680n )
+set phases = ( xsha.pt_short xsha.pt_pos xsha.pt_neg xsha.p1s )
+set window = ( )
+foreach word $windows
+  set window = ( $window $word )
+  if $#window = 3
+    foreach phase $phases
+      let high = -1
+      meas tran high max v($phase) from=$window[2] to=$window[3]
+      strcmp other $phase $window[1]
+      let wrong = 1
+      let wrong = high lt 0 or ($other eq 0 and high lt half) or ($other ne 0 and high gt half)
+      if wrong
+        echo stress: $phase wrong between $window[2] and $window[3]
+        let failures = failures + 1
+      end
+    end
+    set window = ( )
+  end
+end
+
+* WORST TERMINAL VOLTAGES
+* Lists are read a row at a time. Each distinct node pair is measured once, from the fifth
+* sample to the end, and marked for every figure and group that it bounds. A pair with a
+* node inside a switch can only repeat within that switch, so each switch searches its
+* own pairs and the few that join two outer nets.
+set figures = ( gs gd ds gb )
+let most = 4 * ($#switches / 7) * ($#devices / 5)
+let peaks = vector(most) * 0
+foreach figure $figures
+  let {$figure}_member = vector(most) * 0
+  foreach group $groups
+    let {$group}_{$figure}_member = vector(most) * 0
+  end
+end
+set outer_keys = ( )
+set outer_indices = ( )
+let count = 0
+set switch = ( )
+foreach word $switches
+  set switch = ( $switch $word )
+  if $#switch = 7
+    set group = $switch[1]
+    set core = $switch[2]
     set roles = ( in fin out fout en vdd vss )
-    set nodes = ( $switch[2] $switch[2] $switch[3] $switch[3] $switch[4] vdda 0 )
+    set nodes = ( $switch[3] $switch[4] $switch[5] $switch[6] $switch[7] vdda 0 )
+    set keys = ( $outer_keys )
+    set indices = ( $outer_indices )
     set device = ( )
     foreach word $devices
       set device = ( $device $word )
       if $#device = 5
         set terminals = ( )
+        set kinds = ( )
         foreach role $device[2-5]
           set node = {$core}.{$role}
+          set kind = inner
           let r = 1
           foreach known $roles
             strcmp other $role $known
             if $other = 0
               set node = $nodes[$&r]
+              set kind = outer
             end
             let r = r + 1
           end
           set terminals = ( $terminals $node )
+          set kinds = ( $kinds $kind )
         end
-        set drain = $terminals[1]
-        set gate = $terminals[2]
-        set source = $terminals[3]
-        set body = $terminals[4]
-        set ends = ( gs $gate $source gd $gate $drain ds $drain $source gb $gate $body )
+        set drain_end = ( $terminals[1] $kinds[1] )
+        set gate_end = ( $terminals[2] $kinds[2] )
+        set source_end = ( $terminals[3] $kinds[3] )
+        set body_end = ( $terminals[4] $kinds[4] )
+        set ends = ( gs $gate_end $source_end gd $gate_end $drain_end ds $drain_end $source_end gb $gate_end $body_end )
         set row = ( )
         foreach word $ends
           set row = ( $row $word )
-          if $#row = 3
+          if $#row = 5
             set figure = $row[1]
             set first = $row[2]
-            set second = $row[3]
+            set second = $row[4]
             let found = -1
-            let k = 0
+            let k = 1
             foreach key $keys
               strcmp forward $key {$first}:{$second}
               strcmp backward $key {$second}:{$first}
               if $forward = 0 or $backward = 0
-                let found = k
+                let found = $indices[$&k]
               end
               let k = k + 1
             end
             if found < 0
-              let found = k
+              let found = count
               set keys = ( $keys {$first}:{$second} )
-              set pairs = ( $pairs $first $second )
+              set indices = ( $indices $&count )
+              strcmp inner_first $row[3] inner
+              strcmp inner_second $row[5] inner
+              if $inner_first ne 0 and $inner_second ne 0
+                set outer_keys = ( $outer_keys {$first}:{$second} )
+                set outer_indices = ( $outer_indices $&count )
+              end
+              let stress = 0 * time
+              strcmp grounded $first 0
+              if $grounded ne 0
+                let stress = stress + v($first)
+              end
+              strcmp grounded $second 0
+              if $grounded ne 0
+                let stress = stress - v($second)
+              end
+              let stress = abs(stress)
+              let worst = -1
+              meas tran worst max stress from=200n to=680n
+              if worst < 0
+                echo stress: no peak found between $first and $second
+                let failures = failures + 1
+              end
+              let peaks[found] = worst
+              let count = count + 1
             end
             let {$figure}_member[found] = 1
+            let {$group}_{$figure}_member[found] = 1
             set row = ( )
           end
         end
@@ -125,53 +246,18 @@ foreach word $switches
     set switch = ( )
   end
 end
-
-* TRANSIENT
-* 20 ps steps resolve the edges of the bootstrap drivers
-foreach node $pairs
-  strcmp grounded $node 0
-  if $grounded ne 0
-    save $node
-  end
-end
-tran 20p 400n 0 20p uic
-
-* WORST TERMINAL VOLTAGES
-* each distinct pair once, over the last four samples
-let peaks = vector(most) * 0
-let failures = 0
-let k = 0
-set pair = ( )
-foreach node $pairs
-  set pair = ( $pair $node )
-  if $#pair = 2
-    let stress = 0 * time
-    strcmp grounded $pair[1] 0
-    if $grounded ne 0
-      let stress = stress + v($pair[1])
-    end
-    strcmp grounded $pair[2] 0
-    if $grounded ne 0
-      let stress = stress - v($pair[2])
-    end
-    let stress = abs(stress)
-    let worst = -1
-    meas tran worst max stress from=200n to=400n
-    if worst < 0
-      echo stress: no peak found between $pair in the window
-      let failures = failures + 1
-    end
-    let peaks[k] = worst
-    let k = k + 1
-    set pair = ( )
-  end
-end
-echo stress: $&k distinct node pairs measured
-foreach figure $figures
-  let boot_{$figure}_v = vecmax(peaks * {$figure}_member)
-end
+echo stress: $&count distinct node pairs measured
 if failures = 0
+  foreach figure $figures
+    let boot_{$figure}_v = vecmax(peaks * {$figure}_member)
+    foreach group $groups
+      let {$group}_{$figure}_v = vecmax(peaks * {$group}_{$figure}_member)
+    end
+  end
   print boot_gs_v boot_gd_v boot_ds_v boot_gb_v
+  foreach group $groups
+    print {$group}_gs_v {$group}_gd_v {$group}_ds_v {$group}_gb_v
+  end
 end
 .endc
 .end
