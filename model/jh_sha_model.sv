@@ -2,13 +2,10 @@
 `timescale 1ps / 1fs
 
 module jh_sha_model #(
-    // SAMPLING SWITCH
+    // SAMPLING
     parameter real  SAMPLE_DELAY    = 0.2e-9,   // clock fall to the bottom-plate sampling edge (s)
-    parameter real  TRACK_TAU       = 170e-12,  // source, S1 and Cs time constant at zero input (s)
-    parameter real  TRACK_TAU_1     = 0.0,      // its first-order change with the input (s/V)
-    parameter real  TRACK_TAU_2     = 0.0,      // its second-order change with the input (s/V^2)
 
-    // HOLD PATH, STATIC
+    // HELD VALUE, STATIC
     parameter real  OFFSET          = 0.0,      // differential output at zero input (V)
     parameter real  GAIN            = 1.0,      // closed-loop gain, gain error included
     parameter real  NONLINEAR_2     = 0.0,      // output terms in u^2 to u^5 (V^-1 to V^-4)
@@ -16,11 +13,22 @@ module jh_sha_model #(
     parameter real  NONLINEAR_4     = 0.0,
     parameter real  NONLINEAR_5     = 0.0,
 
+    // HELD VALUE, MEMORY
+    parameter real  PREVIOUS_1      = 0.0,      // terms in the last sampled level and the one before
+    parameter real  PREVIOUS_2      = 0.0,
+    parameter real  STEP_3          = 0.0,      // term in the cube of the step from the last (V^-2)
+
+    // HELD VALUE, SLOPE AT THE SAMPLING EDGE
+    parameter real  SLOPE_1         = -170e-12, // term in the slope (s)
+    parameter real  SLOPE_LEVEL_2   = 0.0,      // slope times level squared (s/V^2)
+    parameter real  SLOPE_3         = 0.0,      // slope cubed (s^3/V^2)
+    parameter real  START_SLOPE     = 0.0,      // slope times the track-start level and step (s/V^2)
+
     // HOLD PATH, DYNAMIC
     parameter real  HOLD_DELAY      = 0.3e-9,   // clock fall to the start of the output's move (s)
     parameter real  SETTLE_TAU      = 1.5e-9,   // closed-loop time constant (s)
     parameter real  SLEW_RATE       = 0.5e9,    // differential slew rate (V/s)
-    parameter real  UPDATE_STEP     = 0.1e-9,  // output event spacing during the move (s)
+    parameter real  UPDATE_STEP     = 0.1e-9,   // output event spacing during the move (s)
 
     // NOISE
     parameter real  NOISE_RMS       = 0.0,      // sampled plus hold-phase output noise (V rms)
@@ -85,16 +93,31 @@ module jh_sha_model #(
         endcase
     endfunction
 
-    function automatic real tracked_input();
-        real u;
-        u = input_now;
-        return u - (TRACK_TAU + TRACK_TAU_1 * u + TRACK_TAU_2 * u * u) * input_slope();
+    // The input is taken on to the sampling instant along its last slope.
+    function automatic real input_level(input real slope);
+        return input_now + slope * ($realtime * 1e-12 - time_now);
     endfunction
 
-    // HOLD PATH
-    function automatic real held_target(input real u);
+    // HELD VALUE
+    // Static transfer, memory of the last two samples and of the step that the track phase
+    // starts with, and the error of the sampling edge that follows the input slope
+    real previous_1  = 0.0;  // sampled levels of the last two holds
+    real previous_2  = 0.0;
+    real start_level = 0.0;  // input level at the clk rise
+
+    always @(posedge clk)
+        start_level = input_level(input_slope());
+
+    function automatic real held_target(input real u, input real s);
+        real step;
+        real start_step;
+        step       = u - previous_1;
+        start_step = start_level - previous_1;
         return OFFSET + GAIN * u + NONLINEAR_2 * u ** 2 + NONLINEAR_3 * u ** 3
-               + NONLINEAR_4 * u ** 4 + NONLINEAR_5 * u ** 5;
+               + NONLINEAR_4 * u ** 4 + NONLINEAR_5 * u ** 5
+               + PREVIOUS_1 * previous_1 + PREVIOUS_2 * previous_2 + STEP_3 * step ** 3
+               + SLOPE_1 * s + SLOPE_LEVEL_2 * s * u ** 2 + SLOPE_3 * s ** 3
+               + START_SLOPE * s * start_level * start_step;
     endfunction
 
     // Slew at SLEW_RATE until the distance left is SLEW_RATE * SETTLE_TAU, then settle
@@ -119,6 +142,7 @@ module jh_sha_model #(
     real differential = 0.0;
     real target       = 0.0;
     real sample       = 0.0;
+    real slope        = 0.0;
     int  seed         = NOISE_SEED;
     int  hold_count   = 0;
 
@@ -136,8 +160,13 @@ module jh_sha_model #(
         this_hold = hold_count;
 
         #(SAMPLE_DELAY * 1e12);
-        sample = test_mode ? divider_level() : tracked_input();
-        target = held_target(sample);
+        slope  = test_mode ? 0.0 : input_slope();
+        sample = test_mode ? divider_level() : input_level(slope);
+        if (test_mode)
+            start_level = sample;
+        target = held_target(sample, slope);
+        previous_2 = previous_1;
+        previous_1 = sample;
         if (NOISE_RMS > 0.0)
             target = target + NOISE_RMS * $dist_normal(seed, 0, 1000000) / 1.0e6;
 

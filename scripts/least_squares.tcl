@@ -47,3 +47,57 @@ proc least_squares {rows values} {
     }
     return [solve_normal $matrix $vector]
 }
+
+# Least squares through a singular value decomposition, for fits whose high-order terms the normal
+# equations lose to rounding. Each basis column is scaled to unit length first, so the singular
+# values compare the terms and not their units. Returns a dict with the coefficients, the ratio of
+# the smallest singular value to the largest, and the weights of the terms in the weakest
+# combination (all zero-length columns, when there are any).
+proc least_squares_svd {rows values} {
+    package require math::linearalgebra
+    set size [llength [lindex $rows 0]]
+
+    set lengths {}
+    for {set column 0} {$column < $size} {incr column} {
+        set sum 0.0
+        foreach row $rows {
+            set sum [expr {$sum + [lindex $row $column] ** 2}]
+        }
+        lappend lengths [expr {sqrt($sum)}]
+    }
+    if {0.0 in $lengths} {
+        set weights [lmap length $lengths {expr {$length == 0.0 ? 1.0 : 0.0}}]
+        return [dict create coefficients {} ratio 0.0 weakest $weights]
+    }
+    set scaled [lmap row $rows {
+        lmap term $row length $lengths {expr {$term / $length}}
+    }]
+
+    lassign [math::linearalgebra::determineSVD $scaled] left singular right
+    set largest [tcl::mathfunc::max {*}$singular]
+    set smallest [tcl::mathfunc::min {*}$singular]
+    set weakest [lsearch -exact -real $singular $smallest]
+    set weights [lmap line $right {expr {abs([lindex $line $weakest])}}]
+    if {$smallest <= 0.0} {
+        return [dict create coefficients {} ratio 0.0 weakest $weights]
+    }
+
+    # Solution V S^-1 U' y, then back to the units of the basis
+    set projections {}
+    for {set index 0} {$index < $size} {incr index} {
+        set sum 0.0
+        foreach line $left value $values {
+            set sum [expr {$sum + [lindex $line $index] * $value}]
+        }
+        lappend projections [expr {$sum / [lindex $singular $index]}]
+    }
+    set coefficients {}
+    foreach line $right length $lengths {
+        set sum 0.0
+        foreach weight $line projection $projections {
+            set sum [expr {$sum + $weight * $projection}]
+        }
+        lappend coefficients [expr {$sum / $length}]
+    }
+    return [dict create coefficients $coefficients ratio [expr {$smallest / $largest}] weakest $weights]
+}

@@ -29,17 +29,10 @@ foreach tool {ngspice iverilog vvp} {
 set record_options ".options reltol=3e-4"
 set fit_options ".options reltol=3e-4"
 
-# Hold of the -0.5 V and +0.5 V samples in hold_fit.sp
-set settle_starts {630.1e-9 1280.1e-9}
+# Hold waveforms for the settling fit, from the clk fall
 set settle_length 24.5e-9
 
-# Track record of switch_fit.sp: two periods of the tone, after the start-up of S1
-set track_from 60.0e-9
-set track_to 266.5e-9
-
-# Noise of the noise bench at its worst (fast_cold at 125 C, 187 uV), which the model
-# adds to each held sample for the long record only
-set noise_rms 187.0e-6
+source [file join $root benches model held_input.tcl]
 
 # FILES
 proc read_file {path} {
@@ -115,15 +108,21 @@ proc compose {name source options} {
     write_file [file join $folder $name.sp] $text
 }
 
+set samples [held_input::samples]
+write_file [file join $folder held_input.spice] [held_input::sources $samples]
+
 compose record [file join $root benches sfdr.sp] $record_options
-compose hold_fit [file join $root benches model hold_fit.sp] $fit_options
-compose switch_fit [file join $root benches model switch_fit.sp] $fit_options
+compose held_fit [file join $root benches model held_fit.sp] $fit_options
+
+# At -40 C the Sparse solver fails the noise deck's operating points unless it takes each pivot
+# close to the largest entry of its column, and the noise analysis refuses KLU
+compose noise [file join $root benches noise.sp] ".options pivrel=0.9"
 
 # SIMULATIONS
 # The three decks run at once, each on one thread, so the record sets this bench's time
 cd $folder
 set runs {}
-foreach name {record hold_fit switch_fit} {
+foreach name {record held_fit noise} {
     set channel [open [list |ngspice -b $name.sp >& $name.log] w]
     lappend runs $name $channel
 }
@@ -133,10 +132,19 @@ foreach {name channel} $runs {
         lappend failed "$name ($reason)"
     }
 }
+
+# The noise deck's operating points may need gmin or source stepping, and the deck itself
+# prints no figure when its held operating point is wrong, so a failed stepping is no failure
 foreach {name channel} $runs {
     set log [read_file $name.log]
-    foreach pattern {{(?mi)^\s*error} {Timestep too small} {(?i)aborted} {(?mi)^\s*fatal} {(?i)failed}} {
-        if {[regexp -- $pattern $log line]} {
+    set patterns {{(?mi)^\s*error} {Timestep too small} {(?i)aborted} {(?mi)^\s*fatal}}
+    if {$name ne "noise"} {
+        lappend patterns {(?i)failed}
+    }
+    foreach pattern $patterns {
+        if {[regexp -indices -- $pattern $log match]} {
+            set first [string last \n $log [lindex $match 0]]
+            set line [lindex [split [string range $log [expr {$first + 1}] end] \n] 0]
             lappend failed "$name: '[string trim $line]' in $name.log"
             break
         }
@@ -144,6 +152,13 @@ foreach {name channel} $runs {
 }
 if {[llength $failed] > 0} {
     fail "simulation failed: [join $failed {, }]"
+}
+
+# NOISE
+# noise.sp prints its figure only when its held operating point matches the transient
+if {![regexp -line {^noise_uv_rms\s*=\s*(\S+)\s*$} [read_file noise.log] -> noise_uv_rms]
+        || ![string is double -strict $noise_uv_rms] || !($noise_uv_rms > 0.0)} {
+    fail "noise.log: no noise_uv_rms, so the noise run's held operating point failed its check"
 }
 
 # FIT
@@ -162,13 +177,42 @@ proc fit {arguments} {
     return $parameters
 }
 
-set parameters [fit [list static static.txt]]
+# Each sample against the generator's, then its level, the two before it, the level at the
+# start of its track phase, its slope and the held value at 22 ns
+set rows [read_columns held_fit.txt [llength $samples]]
+if {[llength $rows] != [llength $samples]} {
+    fail "held_fit.txt: [llength $rows] samples, [llength $samples] expected"
+}
+set text ""
+set tail 0.0
+set k 0
+foreach row $rows sample $samples {
+    lassign $row index start level slope held_20 held_22 held_24
+    lassign $sample expected_level expected_slope expected_start
+    if {abs($level - $expected_level) > 1e-6 || abs($start - $expected_start) > 1e-6
+            || abs($slope - $expected_slope) > 1e3} {
+        fail [format "held_fit.txt: sample %d is %.6f V at %.4g V/s from %.6f V, %.6f V at %.4g V/s from %.6f V expected" \
+            $k $level $slope $start $expected_level $expected_slope $expected_start]
+    }
+    if {$k >= $held_input::wake_up} {
+        set previous [lindex $rows [expr {$k - 1}] 2]
+        set earlier [lindex $rows [expr {$k - 2}] 2]
+        append text [format "%.9e %.9e %.9e %.9e %.9e %.12e\n" $level $previous $earlier $start $slope $held_22]
+        set tail [expr {$tail + ($held_24 - $held_20) ** 2 / $held_input::fitted}]
+    }
+    incr k
+}
+write_file held_table.txt $text
+set held [fit [list held held_table.txt]]
+set parameters [dict remove $held RESIDUAL_RMS SINGULAR_RATIO]
 
-# Each hold from its clk fall, shifted to start at zero time; the settling figures are the
-# mean of the negative and the positive step
+# Each full-scale hold from its clk fall, shifted to start at zero time. The settling
+# figures are the mean over these holds.
 set settle_rows [read_columns settle.txt 1000]
+set settle_samples [dict keys $held_input::full_scale]
 set sums {SETTLE_TAU 0.0 SLEW_RATE 0.0 HOLD_DELAY 0.0}
-foreach start $settle_starts {
+foreach sample $settle_samples {
+    set start [expr {$held_input::clock_fall + $held_input::period * $sample}]
     set text ""
     foreach row $settle_rows {
         lassign $row time level
@@ -180,27 +224,11 @@ foreach start $settle_starts {
     set path [format "settle_%.0fns.txt" [expr {$start * 1e9}]]
     write_file $path $text
     dict for {name value} [fit [list settle $path]] {
-        dict set sums $name [expr {[dict get $sums $name] + $value / 2.0}]
+        dict set sums $name [expr {[dict get $sums $name] + $value / [llength $settle_samples]}]
     }
 }
 set parameters [dict merge $parameters $sums]
-
-# Tracking error against the source's level and slope, the slope by central differences
-set track_rows [read_columns track.txt 1000]
-set text ""
-for {set k 1} {$k < [llength $track_rows] - 1} {incr k} {
-    lassign [lindex $track_rows $k] time source sampled_time sampled
-    if {$time < $track_from || $time > $track_to} {
-        continue
-    }
-    lassign [lindex $track_rows [expr {$k - 1}]] time_before source_before
-    lassign [lindex $track_rows [expr {$k + 1}]] time_after source_after
-    set slope [expr {($source_after - $source_before) / ($time_after - $time_before)}]
-    append text [format "%.9e %.9e %.9e\n" $source $slope [expr {$source - $sampled}]]
-}
-write_file track_fit.txt $text
-set parameters [dict merge $parameters [fit [list switch track_fit.txt]]]
-dict set parameters NOISE_RMS $noise_rms
+dict set parameters NOISE_RMS [expr {$noise_uv_rms * 1e-6}]
 
 set text "// Written by scripts/model_bench.tcl at $corner\n"
 dict for {name value} $parameters {
@@ -251,6 +279,9 @@ set long [spectrum [list model_4096.txt -points 4096 -bin 1987]]
 dict for {name value} $parameters {
     puts [format "fit_%s = %.6e" [string tolower $name] $value]
 }
+puts [format "fit_residual_uv = %.3f" [expr {[dict get $held RESIDUAL_RMS] * 1e6}]]
+puts [format "fit_singular_ratio = %.3e" [dict get $held SINGULAR_RATIO]]
+puts [format "held_tail_uv = %.3f" [expr {sqrt($tail) * 1e6}]]
 puts [format "transistor_sfdr_db = %.2f" [dict get $transistor sfdr_db]]
 puts [format "transistor_spur_bin = %d" [dict get $transistor spur_bin]]
 puts [format "model_sfdr_db = %.2f" [dict get $model sfdr_db]]

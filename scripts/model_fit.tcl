@@ -11,7 +11,7 @@ proc fail {message {status 1}} {
 }
 
 proc usage {} {
-    fail "usage: model_fit.tcl static FILE | settle FILE | switch FILE" 2
+    fail "usage: model_fit.tcl held FILE | settle FILE" 2
 }
 
 proc print_parameter {name value} {
@@ -19,7 +19,6 @@ proc print_parameter {name value} {
 }
 
 # INPUT
-
 
 # Rows of exactly columns numbers, comments and blank lines skipped, at least least rows
 proc read_rows {path columns least} {
@@ -54,29 +53,80 @@ proc read_rows {path columns least} {
     return $rows
 }
 
-proc solved {path solution} {
-    if {[llength $solution] == 0} {
-        fail "$path: the fit is singular"
-    }
-    return $solution
+# HELD VALUE
+# The held value against its own level u, the previous levels, the input's level at the start
+# of the track phase, and its slope s at the sampling instant. The steps are taken from the
+# previous level, to the sampled level (d) and to the track-start level (g).
+set held_terms {
+    OFFSET          {1.0}
+    GAIN            {$u}
+    NONLINEAR_2     {$u ** 2}
+    NONLINEAR_3     {$u ** 3}
+    NONLINEAR_4     {$u ** 4}
+    NONLINEAR_5     {$u ** 5}
+    PREVIOUS_1      {$previous}
+    PREVIOUS_2      {$earlier}
+    STEP_3          {$d ** 3}
+    SLOPE_1         {$s}
+    SLOPE_LEVEL_2   {$s * $u ** 2}
+    SLOPE_3         {$s ** 3}
+    START_SLOPE     {$start * $g * $s}
 }
 
-# STATIC TRANSFER
-# Held output y against sampled input u, as a polynomial to the fifth order
-proc fit_static {path} {
-    set rows [read_rows $path 2 8]
+# At slow_cold these terms leave 3 to 5 uV rms of the fit deck's held values, about 3 uV of
+# it the deck's own numerical error at its 0.25 ns step, so a fit that leaves more than
+# 10 uV lacks a mechanism. A term whose singular value lies below 1e-3 of the largest (the
+# columns scaled to unit length) takes more than a thousand times the noise of the held
+# values into its coefficient.
+set residual_limit 10.0e-6
+set condition_limit 1.0e-3
+
+proc fit_held {path} {
+    global held_terms residual_limit condition_limit
+    set names [dict keys $held_terms]
+    set rows [read_rows $path 6 [expr {2 * [llength $names]}]]
     set basis {}
     set values {}
     foreach row $rows {
-        lassign $row input output
-        lappend basis [list 1.0 $input [expr {$input ** 2}] [expr {$input ** 3}] \
-            [expr {$input ** 4}] [expr {$input ** 5}]]
-        lappend values $output
+        lassign $row u previous earlier start s held
+        set d [expr {$u - $previous}]
+        set g [expr {$start - $previous}]
+        lappend basis [lmap {name term} $held_terms {expr $term}]
+        lappend values $held
     }
-    set names {OFFSET GAIN NONLINEAR_2 NONLINEAR_3 NONLINEAR_4 NONLINEAR_5}
-    foreach name $names value [solved $path [least_squares $basis $values]] {
-        print_parameter $name $value
+
+    set solution [least_squares_svd $basis $values]
+    if {[dict get $solution ratio] < $condition_limit} {
+        set weak {}
+        foreach name $names weight [dict get $solution weakest] {
+            if {$weight >= 0.3} {
+                lappend weak $name
+            }
+        }
+        fail [format "%s: the fit is singular, %s undetermined (singular value ratio %.1e)" \
+            $path [join $weak {, }] [dict get $solution ratio]]
     }
+    set coefficients [dict get $solution coefficients]
+
+    set sum 0.0
+    foreach terms $basis value $values {
+        set model 0.0
+        foreach term $terms coefficient $coefficients {
+            set model [expr {$model + $term * $coefficient}]
+        }
+        set sum [expr {$sum + ($value - $model) ** 2}]
+    }
+    set residual [expr {sqrt($sum / [llength $values])}]
+    if {$residual > $residual_limit} {
+        fail [format "%s: the fit leaves %.2f uV rms, more than %.2f uV" \
+            $path [expr {$residual * 1e6}] [expr {$residual_limit * 1e6}]]
+    }
+
+    foreach name $names coefficient $coefficients {
+        print_parameter $name $coefficient
+    }
+    print_parameter RESIDUAL_RMS $residual
+    print_parameter SINGULAR_RATIO [dict get $solution ratio]
 }
 
 # SETTLING
@@ -100,7 +150,10 @@ proc crossing {rows level} {
     return {}
 }
 
+set sample_delay 0.2e-9                 ;# SAMPLE_DELAY of the model
+
 proc fit_settle {path} {
+    global sample_delay
     set rows [read_rows $path 2 8]
     for {set k 1} {$k < [llength $rows]} {incr k} {
         if {[lindex $rows $k 0] <= [lindex $rows [expr {$k - 1}] 0]} {
@@ -130,27 +183,16 @@ proc fit_settle {path} {
         fail "$path: crossings out of order"
     }
 
+    # The model starts the move after it has sampled, so it cannot begin earlier
     set slew_rate [expr {0.4 * $final / ($time_60 - $time_20)}]
+    set hold_delay [expr {$time_20 - 0.2 * $final / $slew_rate}]
+    if {$hold_delay < $sample_delay} {
+        fail [format "%s: the move starts %.3f ns after the clk fall, before the sampling edge at %.3f ns" \
+            $path [expr {$hold_delay * 1e9}] [expr {$sample_delay * 1e9}]]
+    }
     print_parameter SETTLE_TAU [expr {($time_99 - $time_90) / log(10.0)}]
     print_parameter SLEW_RATE $slew_rate
-    print_parameter HOLD_DELAY [expr {$time_20 - 0.2 * $final / $slew_rate}]
-}
-
-# SAMPLING SWITCH
-# Tracking error against input and slope, err = slope (tau + tau_1 v + tau_2 v^2)
-proc fit_switch {path} {
-    set rows [read_rows $path 3 8]
-    set basis {}
-    set values {}
-    foreach row $rows {
-        lassign $row level slope error
-        lappend basis [list $slope [expr {$slope * $level}] [expr {$slope * $level * $level}]]
-        lappend values $error
-    }
-    set names {TRACK_TAU TRACK_TAU_1 TRACK_TAU_2}
-    foreach name $names value [solved $path [least_squares $basis $values]] {
-        print_parameter $name $value
-    }
+    print_parameter HOLD_DELAY $hold_delay
 }
 
 # MAIN
@@ -161,17 +203,13 @@ if {$path eq ""} {
     usage
 }
 switch -- $mode {
-    static {
+    held {
         if {[llength $argv] != 2} { usage }
-        fit_static $path
+        fit_held $path
     }
     settle {
         if {[llength $argv] != 2} { usage }
         fit_settle $path
-    }
-    switch {
-        if {[llength $argv] != 2} { usage }
-        fit_switch $path
     }
     default {
         usage

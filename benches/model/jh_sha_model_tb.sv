@@ -23,20 +23,24 @@ module jh_sha_model_tb #(
     logic clk = 1'b0;
 
     jh_sha_model #(
-        .TRACK_TAU    (TRACK_TAU),
-        .TRACK_TAU_1  (TRACK_TAU_1),
-        .TRACK_TAU_2  (TRACK_TAU_2),
-        .OFFSET       (OFFSET),
-        .GAIN         (GAIN),
-        .NONLINEAR_2  (NONLINEAR_2),
-        .NONLINEAR_3  (NONLINEAR_3),
-        .NONLINEAR_4  (NONLINEAR_4),
-        .NONLINEAR_5  (NONLINEAR_5),
-        .HOLD_DELAY   (HOLD_DELAY),
-        .SETTLE_TAU   (SETTLE_TAU),
-        .SLEW_RATE    (SLEW_RATE),
-        .NOISE_RMS    (NOISE_ON ? NOISE_RMS : 0.0),
-        .NOISE_SEED   (7)
+        .OFFSET         (OFFSET),
+        .GAIN           (GAIN),
+        .NONLINEAR_2    (NONLINEAR_2),
+        .NONLINEAR_3    (NONLINEAR_3),
+        .NONLINEAR_4    (NONLINEAR_4),
+        .NONLINEAR_5    (NONLINEAR_5),
+        .PREVIOUS_1     (PREVIOUS_1),
+        .PREVIOUS_2     (PREVIOUS_2),
+        .STEP_3         (STEP_3),
+        .SLOPE_1        (SLOPE_1),
+        .SLOPE_LEVEL_2  (SLOPE_LEVEL_2),
+        .SLOPE_3        (SLOPE_3),
+        .START_SLOPE    (START_SLOPE),
+        .HOLD_DELAY     (HOLD_DELAY),
+        .SETTLE_TAU     (SETTLE_TAU),
+        .SLEW_RATE      (SLEW_RATE),
+        .NOISE_RMS      (NOISE_ON ? NOISE_RMS : 0.0),
+        .NOISE_SEED     (7)
     ) dut (
         .inp(inp), .inn(inn), .vcm(0.6), .vrefp(0.85), .vrefn(0.35),
         .clk(clk), .tm(1'b0), .sel_short(1'b0), .sel_pos(1'b0), .sel_neg(1'b0),
