@@ -74,7 +74,8 @@ mismatch-slow-hot:
 	tclsh scripts/mismatch.tcl build/mismatch_slow_hot.log build/mismatch_slow_hot/spec/values.csv
 
 # Hold-path distortion at typ and slow_hot, outside CI: the spectra of the output, of the
-# amplifier input X and of the first-stage output, with the amplifier's saturation margins
+# amplifier input X and of the first-stage output, with the amplifier's saturation margins,
+# and the margins once more with a full-scale tone at slow_hot
 .PHONY: distortion
 distortion:
 	rm -rf build/distortion
@@ -85,6 +86,7 @@ distortion:
 	        tclsh scripts/spectrum.tcl sfdr build/distortion/$$corner/spec/distortion/$$corner/$$record.txt -bin 31 || exit 1; \
 	    done; \
 	done
+	signoff sim --schematic -j 1 --out build/distortion/slow_hot_full_scale benches/distortion.toml distortion --corner slow_hot --at peak=0.25
 
 # Datasheet plots from the last run of signoff/jiahold.toml (make signoff), e.g.
 # make plots RUN="CI run of commit 1234abc". The SFDR spectrum is drawn at its worst corner.

@@ -1,6 +1,7 @@
 * jiahold hold-path distortion, the SFDR record with the amplifier's inner nodes
 .include cells/jh_sha.spice
 .param vdd=1.2 vddd=1.2
+.param peak=0.2228
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 dc {vdd} pwl(0 0 4n {vdd})
@@ -20,9 +21,9 @@ rclk clks clk 50
 xtlo tlo vddd 0 sg13g2_tielo
 
 * INPUT
-* 31 cycles in 64 samples, 0.4456 V differential peak (-1 dBFS)
-vinp inps 0 sin(0.6 0.2228 9.6875meg)
-vinn inns 0 sin(0.6 -0.2228 9.6875meg)
+* 31 cycles in 64 samples, 0.4456 V differential peak (-1 dBFS) unless peak is set
+vinp inps 0 sin(0.6 {peak} 9.6875meg)
+vinn inns 0 sin(0.6 {-peak} 9.6875meg)
 rinp inps inp 50
 rinn inns inn 50
 

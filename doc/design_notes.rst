@@ -253,7 +253,12 @@ With the first model bench the model's SFDR agreed with the transistors at typ (
 
 In the CI run of commit 8aba081 (random order, 0.1 ns, the core alone in the switch fit) the model read 100.09, 91.28, 102.89 and 101.40 dB at typ, slow_hot, slow_cold and fast_cold, against 100.42, 85.42, 85.03 and 105.94 dB on the transistors, so the row is met at typ only (0.33 dB) and missed by 5.86, 17.87 and 4.54 dB. At slow_cold the fitted static transfer gives only 3.2 uV of third harmonic at the tone's amplitude, against 25 uV in the transistor record, so the memory and slope terms set the transistors' third harmonic almost alone.
 
-What the model lacks is a hold phase that starts from the previous sample's residue with a settling tail that grows with the step, and a sampling error that follows the input slope. Both need a fit from a sampled tone rather than from DC levels. The model_sfdr row stays in signoff/pending with these figures.
+What the model lacked was a hold phase that starts from the previous sample's residue with a settling tail that grows with the step, and a sampling error that follows the input slope.
+
+- Third attempt, the circuit and the fit together. The circuit repairs above removed most of what a static model cannot carry: the residue (S5), the slope-dependent drop across S2 and the first stage's headroom. The model is now fitted at each corner from benches/model/held_fit.sp, the whole SHA with the extracted core driven by 52 samples of pseudo-random level (within +-0.5 V) and slope (0, +-S/2 or +-S over the last 10 ns of track), with a fixed seed and nothing at 9.6875 MHz. Its input is written at run time by benches/model/held_input.tcl, and the bench checks every sampled level against it. The held value at 22 ns is fitted by an SVD least squares (tcllib's ``determineSVD``, each column scaled to unit length) on a fifth-order polynomial in the level, the two previous levels, the cube of the step, the slope alone, times the level squared and cubed, and the slope times the track-start level and its step from the previous sample. The fit fails when a singular value lies below 1e-3 of the largest or when the residue exceeds 10 uV rms. The model carries the same terms.
+- On the old circuit at slow_cold this fit left 5.4 uV rms and read 4.1 dB from the transistors (against 17.9 dB before). The term in the slope times the track-start level and step brought the residue from 7 to 4 uV there. On the repaired circuit the scratch runs read 1.26 dB at typ, 2.78 dB at slow_hot and 0.48 dB at slow_cold, with residues of 3.0 to 4.6 uV (single runs of the model bench, ``signoff sim``).
+- The model's noise now comes from the model bench's own run of benches/noise.sp at its corner and temperature (147 uV at typ and 27 C), in place of the noise bench's 187 uV typed in.
+- At fast_cold the same bench read 105.79 dB on the transistors and 108.96 dB on the model, 3.17 dB apart, with the third harmonic the largest spur in both. That harmonic is 2.3 uV, below the 3.1 uV rms that the fit leaves on its held samples, and the fit deck's 0.25 ns step alone adds about 3 uV rms against 0.1 ns. A 0.1 ns step would make the fit deck about 2.5 times longer than the record, which sets the bench's time. This is the third recorded attempt, and the model_sfdr row stays in signoff/pending with these figures. At slow_hot, 2.78 dB, the model's third harmonic is 12.7 uV against the transistors' 9.2 uV.
 
 CI time with the model and the top
 ----------------------------------
@@ -262,3 +267,100 @@ With the model bench and the testmode bench added, `.ci/run` took 54 min 12 s on
 
 - Cause: the two benches add about 150 minutes of run time to the 220 of the others. The model bench's transistor record runs at ``reltol=3e-4`` (about 1.7 times the sfdr bench's time, Tolerances of the model bench's transistor record) with its fit decks beside it, 20 min a corner. The testmode bench simulates the whole top with the sequencer's 65 cells for 52 clock periods, 17 to 19 min a corner. signoff starts runs in the order of the locked rows, so both start after the 30 offset samples.
 - Not repaired: the 30 min aim is missed. By our estimate, not run, trimming the benches that already pass (the wake-up of the step deck, the records of the feedthrough deck, the samples of the stress deck) would save about half an hour of run time, four minutes on 8 cores, and the model record cannot go back to the configuration's tolerances without losing its figure above 95 dB.
+
+Memory of the previous sample
+-----------------------------
+
+The track phase must return the amplifier to zero differential before the next hold, so that each held value depends on its own sample only. With S5 at 2 um the end of track still carried 11.6 mV of a 0.5 V held sample at slow_cold and 7.2 mV at slow_hot (memory bench, before the repair).
+
+- Cause: S5 at 2 um could not bring the first-stage outputs together within the track phase at the slow corners, so the outputs kept part of the held sample.
+- Fix: S5 is 8 um. The memory bench then reads 0.012 mV of residue at slow_cold (``signoff sim signoff/jiahold.toml memory --corner slow_cold``, extracted core), and S4 at 12 um in place of 4 um changed the memory figure by less than 1 uV, so S4 stays at 4 um.
+- The memory bench holds +0.5, +0.5, -0.5, -0.5, +0.5 and +0.5 V and compares two samples of the same input that differ only in the sign of the sample before. With the old circuit it read 3.9, 5.5, 11.8 and 5.7 uV at typ, slow_hot, slow_cold and fast_cold. At reltol 1e-3 the same pair scattered by about 5 uV between runs, so the deck runs at 1e-4, which stays within 1.5 uV of 3e-5.
+
+Third harmonic at the slow corners
+----------------------------------
+
+With the extracted core, the SFDR at slow_cold was 84.0 dB, set by the third harmonic, which grew steeply with the input frequency (97.8 dB at 1.5625 MHz, 88.7 dB at 7.8125 MHz). A static fit of the hold path carried only 3.2 uV of its 25 uV.
+
+- Runs that ruled out other causes, with S5 at 8 um and then one change at a time at slow_cold: the held value read at 24 ns in place of 22 ns (85.7 dB), a 1 ohm source in place of 50 ohm a side (85.9 dB), the core's isolbox shrunk to nothing (84.7 dB), the schematic core (84.4 dB), an ideal 20 ps edge on S2's gates (84.0 dB) and S2 at 16 um (85.8 dB, with a spur at bin 25 and the SNDR down from 84.4 to 78.0 dB). S1's on-resistance rises linearly from 30.4 to 32.1 ohm over the swing, which cancels between the sides.
+- The slope bench shows the mechanism directly. It samples zero input at slopes of +S, -S, +S/2 and -S/2 (S = 27.1 V/us, the tone's largest), and reads the held error and X against VCMI just before p1e falls. With the plain NMOS S2 at slow_cold the held error had a cubic part of 34.5 uV at S, and X itself carried a cubic part of 31.7 uV of the opposite sign. So 80 to 90% of the harmonic is already in the drop across S2 before it opens. S2 carries Cs times the input slope (10 uA in xs2p and 20 uA in xs2x at S) through about 490 ohm, because VCMI sits at 0.387 V at slow_cold and leaves S2 0.151 V of overdrive, so its resistance depends on its own current. At typ, slow_hot and fast_cold the cubic part was 3.3, 4.9 and 1.6 uV.
+- Fix: S2 is bootstrapped (jh_bootcore for S2p, S2n and the equalising switch, 10 um each), so its gate sits a supply above VCMI at every corner. The slope bench at slow_cold then reads a cubic part of 0.08 uV in the held error and in X (``signoff sim`` with the extracted core).
+- The SFDR at slow_cold rose from 84.0 to 94.6 dB and at slow_hot from 86.2 to 90.6 dB (sfdr bench, extracted core, before the driver and cascode changes of the next entries). The largest spur is still the third harmonic at slow_hot and slow_cold.
+
+Leakage from X through the S2 followers
+---------------------------------------
+
+The first bootstrapped S2 used jh_bootsw for S2p and S2n, so that one bottom-plate follower of each switch sat on X. The noise row then read 302 uV at fast_cold and 125 C, against 187 uV before.
+
+- Cause: in hold the well of S2 is pulled to ground and its gate is low, so the follower on X sits at zero gate-source voltage with X about 0.57 V above its other terminal. At ff and 125 C its subthreshold current flows out of X, which floats in hold. The .noise estimate integrates the shot and flicker noise of that current on Cs from 1 kHz up: each of the two followers gave 170 uV, 70% of the hold-phase noise power.
+- Fix: S2p and S2n are jh_bootcore instances with both followers on VCMI, like the equalising switch. No device then joins X to the grounded well, and the gate of the main switch sits 0.57 V below both of its terminals in hold. The noise row reads 170.7, 160.5 and 185.7 uV at typ, slow_hot and fast_cold (``signoff sim ... noise --at temp=125``, extracted core).
+- The continuous-time estimate integrates this current from 1 kHz, while a real hold lasts 25 ns. We keep the estimate as it is, and no device may leak out of X.
+
+Memory through the bootstrapped S2
+----------------------------------
+
+With S2 bootstrapped and S5 at 8 um, the memory bench still reads 15.7 uV at slow_cold (reltol 1e-4), against 2.6 uV with the plain S2 and the same S5.
+
+- The equalising switch alone plain gave 24 uV, S4 at 12 um 15.4 uV, and twice the VCMI capacitance 16.5 uV, so neither the residue nor VCMI carries it.
+- At the end of each track the gates of S2p and S2n differ by 0.48 mV, with the sign of the sample before. The gate of a bootstrapped switch floats while it is on, and when S1 closes, A steps from the previous held output to the new input, which moves each X by tens of mV through Cs. We take the floating gates' response to that step as the likely path, but did not trace it further.
+- Not repaired. The effect is a fiftieth of the 10-bit LSB, and the project row ``memory`` holds it to 20 uV at every corner. The model carries a term in the previous sample.
+
+Output common mode and the CMFB reference
+-----------------------------------------
+
+The switched-capacitor CMFB settles the outputs at VCM + cmc - vbl, so vbl must equal the gate voltage that the loads need at the drivers' current with their drains at VCM. The old reference, a diode-connected load of 4.8 um fed by one bias unit, put the output common mode at 0.597, 0.587, 0.575 and 0.609 V at typ, slow_hot, slow_cold and fast_cold (loop bench, held operating point).
+
+- Cause: an operating point of each corner showed the drivers' current, which the first-stage common-mode loop sets, at 68.6, 73.1, 86.7 and 62.6 times the reference's, against the 65.6 of the sizes. The sense devices of that loop are 1.2 um wide against 5 um driver fingers, and run at another drain voltage. The diode also sat at its own Vsd, 0.59 V at slow_cold against the loads' 0.51 V.
+- Fix: jh_ota copies one output branch at 2/15 of its current, with two driver fingers on o1p and o1n and four load fingers on vbl, and a servo amplifier (a long NMOS pair from a quarter bias unit, 2 pF at vbl) holds the copy's drain at VCM. The loop bench's steady state then puts the output common mode within 1.5 mV of VCM at every corner. The servo's phase margin is 63.8 degrees at fast_cold, its worst corner (loop bench).
+
+Driver and cascode headroom at slow_hot
+---------------------------------------
+
+With the output common mode at VCM, the third harmonic at slow_hot is the amplifier's own, as in Third harmonic at slow_hot. ``make distortion`` on the schematic gave these margins (vds - vdsat) at the held instants of the -1 dBFS record at slow_hot:
+
+=================================  =========  =========  ==========  ===========  =========
+Variant                            Driver     Load       NMOS        PMOS fold    SFDR
+                                   (mV)       (mV)       cascode     source (mV)  (dB)
+=================================  =========  =========  ==========  ===========  =========
+Drivers 60 um (before)             42         59         18          -11          85.5
+Drivers 75 um                      81         45         -18         -10          89.3
+Drivers 100 um                     110        45         -60         -9           87.5
+Drivers 75 um, vbnc 73 mV lower    78         43         48          -10          93.3
+=================================  =========  =========  ==========  ===========  =========
+
+- Wider drivers lower their saturation voltage, but they also lower the first-stage output level, which sits at the driver's gate voltage, and push the NMOS cascodes of the folded stage into triode. At 100 um that cost more than the driver gained.
+- Fix: the drivers are 75 um (15 fingers), with the sense devices of the first-stage common-mode loop at 1.5 um to keep their 1/50 ratio, and the diode that sets the NMOS cascode bias is 1.6 um in place of 1.2 um, which lowers vbnc from 0.70 to 0.64 V at typ and from 0.75 to 0.67 V at slow_hot. The fold sinks keep 49 mV. The PMOS fold sources stay 10 mV inside triode at slow_hot, as before.
+- At full scale (``make distortion``, slow_hot with ``peak=0.25``, schematic) the driver keeps 49 mV, above the 40 mV that we aim for, and the load 16 mV.
+
+Numerical spurs in the SFDR record at reltol 1e-3
+-------------------------------------------------
+
+With the bootstrapped S2, the sfdr bench at typ read 90.7 dB with its largest spur at bin 3 and an SNDR of 81.6 dB, where the run with S2 as jh_bootsw had read 107.0 dB. The residue of a sine fit showed 2 to 3 isolated samples of about 100 uV on a floor of a few uV.
+
+- Cause: the transient tolerance. The same deck at reltol 3e-4 read 105.2 dB with an SNDR of 102.8 dB and no isolated samples (2.3 uV rms residue).
+- Not changed: the sfdr bench keeps the configuration's reltol of 1e-3, which is 1.7 times faster. Its figure at typ is therefore 14.5 dB pessimistic, and its figures lie far above the 66 dB row. The model bench's own record runs at 3e-4.
+
+Inner loops of the amplifier
+----------------------------
+
+The loop bench now shows every feedback loop of the hold configuration. It breaks the differential loop at the amplifier outputs as before, and, in a copy of jh_ota that ``tests/test_loop_copy.tcl`` compares with the cell, the first stage's own common-mode loop between its diode and the fold sinks' gates, and the reference servo between its output and the replica load's gate. One transient holds zero, +0.5 V and -0.5 V in turn, and each level gets its own held operating point and differential margin.
+
+- The differential margin changed by at most 0.5 degrees between zero and +-0.5 V held output at every corner, so the drivers' loss of gm at the swing peaks does not reach the loop's crossover.
+- The first stage's common-mode loop has the least margin, 54.8 degrees at fast_cold against 61.5 degrees at slow_hot (``signoff sim signoff/jiahold.toml loop``, extracted core). The project row asks 45 degrees.
+
+Every bootstrapped switch in the stress bench
+---------------------------------------------
+
+The stress bench covered S1 and S3 only. With S4, S5, S2, the CMFB switches and the six test taps added (23 switches, 537 distinct node pairs), and a few samples of each test selection after the normal ones so that the taps see their boosted gates, the worst gate-source and gate-bulk voltage is 1.447 V at fast_cold, against 1.376 V for S1 and S3 alone.
+
+- The worst is set in S4, by xpass_on at the start of track, where the bottom plate dips about 0.13 V below ground while p1 is high. The CMFB switches reach 1.432 V and the taps 1.426 V.
+- The bench takes about twice as long as before, because the test-mode samples extend its 20 ps step. A maximum step applies to the whole run in ngspice, so the edges cannot be refined alone.
+- Long word lists in the control language fail with 'set: too many args' beyond about 1000 words, so the bench measures each pair as it finds it. Comparisons inside ``let`` use ``lt`` and ``gt``, because ``<`` and ``>`` are taken as redirection there.
+
+Noise deck at -40 C
+-------------------
+
+The model bench runs benches/noise.sp at the corner's own temperature for the model's noise. At slow_cold and fast_cold, both at -40 C, every operating point of the deck failed gmin and source stepping under the Sparse solver and fell back to a transient operating point, on the old circuit and the new one alike, so no noise figure was printed. The noise bench itself runs at 125 C only and never met this.
+
+- Cause: pivoting. The same deck converged at every operating point with ``pivrel=0.9``, so the Sparse solver's pivots, not the circuit, set the failure. ``rshunt=1e12``, ``gmin=1e-10``, ``pivtol=1e-18`` and more gmin and source steps did not help, and ``pivrel=0.1`` converged only in the track phase. KLU converges, but the noise analysis refuses it.
+- Fix: the model bench adds ``pivrel=0.9`` to its copy of the noise deck. At -40 C the deck then gives 121.7 uV at slow_cold and 140.5 uV at fast_cold, with its held operating points within 0.12 mV of the transient and at most 1.71 uA in a holder, under the deck's 2 uA bound (scratch runs of the deck with the corner's header).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6. The cases M1 to M4 come from the model, the sequencer and the top in test mode, as they were built.
+The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6. The cases M1 to M4 come from the model, the sequencer and the top in test mode, as they were built. The review of the whole built circuit after that added P1 to P13, each with a run on a scratch copy at one corner. P8 to P11 concern the test mode and its bench, and are still open.
 
 .. list-table::
    :header-rows: 1
@@ -100,13 +100,13 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
    * - L5
      - The loop bench copies the wiring of jh_sha by hand, so a change to jh_sha that is not copied leaves the phase-margin rows measuring an older circuit.
      - moderate
-     - The loop bench names its five breaks in a comment block, and ``tests/test_loop_copy.tcl`` compares every instance of jh_sha with the copy (cell, parameters, nets) and allows only those breaks. The bench cannot instantiate jh_sha, because its breaks split nets inside it.
-     - ``make unit``, with its own failing cases in tests/cases/loop_copy (a net changed, an instance missing, a parameter changed, a break not made, garbled and missing files).
+     - The loop bench names its five breaks in a comment block, and ``tests/test_loop_copy.tcl`` compares every instance of jh_sha with the copy (cell, parameters, nets) and allows only those breaks. The bench cannot instantiate jh_sha, because its breaks split nets inside it. Since P5 the bench also carries a copy of jh_ota with three breaks, which the test compares with cells/jh_ota.spice in the same way.
+     - ``make unit``, with its own failing cases in tests/cases/loop_copy (a net changed, an instance missing, a parameter changed, a break not made, garbled and missing files, and for the amplifier copy a size changed, a device missing, a break not made, the ports reordered and the copy not declared or absent).
    * - L6
      - The stress bench was 152 hand-written measure blocks, in which a node pair shared by several devices was measured once for each.
      - minor
-     - A control loop over the four boosted switches and the devices of jh_bootcore, measuring each of the 95 distinct node pairs once.
-     - stress bench at every corner. At typ and fast_cold its figures equal those of the hand-written deck to every printed digit.
+     - A control loop over the boosted switches and the devices of jh_bootcore, measuring each distinct node pair once (95 pairs for S1 and S3, 537 for every bootstrapped switch since P4).
+     - stress bench at every corner. At typ and fast_cold its first figures equal those of the hand-written deck to every printed digit.
    * - B1
      - Cc of 2 pF with gm1 near 2 mS could not bring the first stage's noise within its share of the budget.
      - serious
@@ -157,3 +157,68 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - minor
      - None needed: jh_clkgen passes a selection to its tap switch only while the clock is high, through latches that are transparent while it is low, so both tap switches are open while the selection changes.
      - testmode bench, which checks that each read sample saw its own selection alone.
+   * - P1
+     - S5 at 2 um left 11.6 mV of a 0.5 V held sample at the end of track at slow_cold (7.2 mV at slow_hot), so the next hold did not start from zero.
+     - serious
+     - S5 is 8 um. The residue is 0.06 mV at worst (slow_hot).
+     - memory bench at every corner, project rows ``track_residue`` (0.1 mV) and ``memory`` (20 uV). The memory that remains comes from the bootstrapped S2 (design notes, Memory through the bootstrapped S2).
+   * - P2
+     - S2 had 0.151 V of overdrive at slow_cold, because VCMI sits at 0.387 V, and its resistance followed the current Cs times the input slope. Samples at +-S and +-S/2 gave a cubic error of 34.5 uV at S.
+     - serious
+     - S2 is bootstrapped (P13).
+     - slope bench at every corner, project row ``slope_cubic`` (10 uV). The cubic part is now 1.2 uV at worst.
+   * - P3
+     - The output common mode sat at VCM + cmc - vbl, 25 mV low at slow_cold, because the vbl diode ran at another current density and Vsd than the loads. The NMOS driver kept 10.5 mV of margin at full scale at slow_hot.
+     - serious
+     - A copy of one output branch at 2/15 of its current, held at VCM by a servo, gives vbl. The drivers are 75 um, and the NMOS cascode bias is lower to give the first stage's cascodes room.
+     - loop bench, project rows ``output_common_mode`` (10 mV) and ``reference_servo_margin``. ``make distortion`` prints the margins, 49 mV for the driver at full scale at slow_hot (design notes, Driver and cascode headroom at slow_hot).
+   * - P4
+     - The stress rows covered S1 and S3 only. S4 and S5 reached 1.435 V of Vgs and Vgb at fast_cold.
+     - moderate
+     - The stress bench covers every bootstrapped switch (S1, S2, S3, S4, S5, the CMFB switches and the six test taps), with a few samples of each test selection after the normal ones.
+     - stress bench at every corner, rows ``boot_vgs``, ``boot_vgd``, ``boot_vds`` and ``boot_vgb``.
+   * - P5
+     - The first stage's own common-mode loop had no bench, and the differential margin was taken at zero output only.
+     - serious
+     - The loop bench breaks the first-stage common-mode loop and the reference servo as well, and takes the differential margin at zero and at +-0.5 V held output.
+     - loop bench, the locked row ``phase_margin`` on the worst of the three points, and project rows ``first_stage_cm_margin`` and ``reference_servo_margin`` (45 degrees).
+   * - P6
+     - The model's noise was typed in from the noise bench's fast_cold figure, so the stretch SNDR read the same at every corner.
+     - serious
+     - The model bench runs its own .noise of the SHA at its corner.
+     - model bench at every corner.
+   * - P7
+     - The model's static fit used DC levels in one order and its switch fit the comparison tone, so it could see neither the memory nor the slope at the sampling edge.
+     - serious
+     - The model is fitted on a whole-SHA deck of pseudo-random levels and slopes, on level, previous samples, step and slope together.
+     - model bench, row ``model_sfdr``, and the fit tests in ``tests/test_model_fit.tcl``.
+   * - P8
+     - The testmode bench cannot see a top that stays in test mode, and never shows the return to normal operation.
+     - serious
+     - Open.
+     - Not covered yet.
+   * - P9
+     - The datasheet divides the tester's gain by the nominal 500 mV, which reads about -1% at typ, while the bench divides by the span at the pins.
+     - serious
+     - Open.
+     - Not covered yet.
+   * - P10
+     - A rise of TEST_EN in the first clock after RST_N is released starts no sequence, while the datasheet promises a start after any rise.
+     - moderate
+     - Open.
+     - Not covered yet.
+   * - P11
+     - The reset test counts an unknown request as none, so a synchroniser without reset passes it.
+     - moderate
+     - Open.
+     - Not covered yet.
+   * - P12
+     - The model waits HOLD_DELAY - SAMPLE_DELAY, which turns negative when the fitted HOLD_DELAY is below 0.2 ns.
+     - minor
+     - The fit refuses a HOLD_DELAY below SAMPLE_DELAY.
+     - fit test in ``tests/test_model_fit.tcl``.
+   * - P13
+     - The third harmonic at slow_cold (84.0 dB SFDR) came from S2's on-resistance carrying the input slope as it opens, not from the hold phase's tail, the memory, the source, the well or the layout.
+     - serious
+     - S2p, S2n and the equalising switch are bootstrapped, with their wells charged from VCMI, because a follower on the floating X leaks in hold.
+     - sfdr row at every corner, the slope bench, and the runs in the design notes (Third harmonic at the slow corners).

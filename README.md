@@ -14,7 +14,9 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
                              |                        +-------------+  |
                              +------------ S3 (hold) ------------------+
                                   S4 shorts OUTP-OUTN, S5 the first stage, in track
-  jh_cmfb: switched-capacitor CMFB on OUTP/OUTN      jh_bias: constant-gm bias, VCMI
+  S2 (bootstrapped) holds X+ and X- at VCMI in track, and opens first
+  jh_cmfb: switched-capacitor CMFB on OUTP/OUTN, its reference from a servoed replica in jh_ota
+  jh_bias: constant-gm bias, VCMI
   jh_clkgen: non-overlapping track, early-track and hold phases from kit cells
 ```
 
@@ -68,14 +70,14 @@ The output common mode needs 16 clock cycles (0.8 us at 20 MS/s) after power-up 
 | Cell | File | Function |
 |---|---|---|
 | jh_bootcore | cells/jh_bootcore.spice | constant-Vgs NMOS switch in an isolated p-well, with the bottom-plate followers on their own pins |
-| jh_bootsw | cells/jh_bootsw.spice | jh_bootcore with its followers on its own terminals, for every switch but the two CMFB switches onto the control node |
+| jh_bootsw | cells/jh_bootsw.spice | jh_bootcore with its followers on its own terminals, for every switch but S2 and the two CMFB switches onto the control node, whose followers sit on VCMI and vbl |
 | jh_core | cells/jh_core.spice, layout/jh_core.tcl | two input switches S1 and the two 16-unit Cs arrays, drawn |
-| jh_ota | cells/jh_ota.spice | folded-cascode first stage, common-source second stage with 2.7 pF at each output, 4 pF Miller capacitor with rsil nulling resistor |
+| jh_ota | cells/jh_ota.spice | folded-cascode first stage, common-source second stage with 2.7 pF at each output, 4 pF Miller capacitor with rsil nulling resistor, and the CMFB reference vbl from a copy of one output branch whose drain a servo holds at VCM |
 | jh_cmfb | cells/jh_cmfb.spice | switched-capacitor common-mode feedback |
-| jh_bias | cells/jh_bias.spice | constant-gm bias with start-up, cascode biases, CMFB reference and VCMI |
+| jh_bias | cells/jh_bias.spice | constant-gm bias with start-up, cascode biases and VCMI |
 | jh_testin | cells/jh_testin.spice | four 500 ohm rsil segments and six bootstrapped tap switches |
 | jh_clkgen | cells/jh_clkgen.spice | clock phases and test gating from kit standard cells |
-| jh_sha | cells/jh_sha.spice | analog top with S2 to S5 and estimated wire loads outside the core |
+| jh_sha | cells/jh_sha.spice | analog top with S2 to S5 (all bootstrapped) and estimated wire loads outside the core |
 | jh_sequencer | rtl/jh_sequencer.sv, flow/ | test sequencer, and its gate-level netlist of kit standard cells from the OpenROAD flow (build/flow/jh_sequencer.spice, written by scripts/sequencer_spice.tcl) |
 | jiahold | cells/jiahold.spice | top: jh_sha with the sequencer netlist |
 | jh_sha_model | model/jh_sha_model.sv | real-number model of the held output |
@@ -142,7 +144,7 @@ The test command is
 make test
 ```
 
-which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copy of jh_sha, `tests/test_model_fit.tcl` for the model fits and `tests/test_plot.tcl` for the plot script), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot), `make model-fault CORNER=typ` (the model bench on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
+which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of jh_sha and jh_ota, `tests/test_model_fit.tcl` for the model fits and `tests/test_plot.tcl` for the plot script), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the model bench on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
 
 `.ci/run` in a fresh clone of commit 8aba081 with an empty HOME and `../shared` beside it passed in 54 min 12 s on 8 cores, with SIGNOFF OPEN on both configurations and only pending items open. The spec check of signoff/jiahold.toml took 47 min 55 s and its planted faults 4 min 1 s, the unit tests and the flow about 2 min, and signoff/jiahold_core.toml under a minute. This is over the 30 min that CI aims at. The benches added in this round take about 150 of the 370 minutes of run time: the model bench 20 min at each corner, because its transistor record runs at `reltol=3e-4` (10.5 min at 1e-3 in the sfdr bench, both with all 8 cores busy) beside its fit decks, and the testmode bench of the whole top 17 to 19 min at each corner. signoff starts the runs in the order of the locked rows, so these long runs start in the second half. For the first 20 minutes a model bench run of the fault copy (two ngspice processes) shared the machine. The run was not repeated without `../shared`, and nothing in the lock handling changed. The figures in the tables above come from that run. These are benchmarks, not timed tests.
 
