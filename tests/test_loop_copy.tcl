@@ -211,22 +211,17 @@ proc read_copy {path} {
             set comment [string trim [string range $text 1 end]]
             if {[regexp {[A-Z]} $comment] && ![regexp {[a-z]} $comment]} {
                 lappend sections {}
-            } elseif {[lindex [split $comment] 0] eq "wrap"} {
-                if {![regexp {^wrap\s+(\S+)\s+(\S+)\s+(\S+)$} [string tolower $comment] -> instance cell wrapper]} {
-                    refuse $path $number "a wrap line is 'wrap INSTANCE CELL WRAPPER'"
+            } elseif {[lindex [split $comment] 0] in {wrap copy}} {
+                # wrap INSTANCE CELL WRAPPER, or copy INSTANCE CELL SUBCIRCUIT
+                set keyword [lindex [split $comment] 0]
+                lassign [dict get {wrap {wraps wrapper WRAPPER} copy {copies copy SUBCIRCUIT}} $keyword] table field word
+                if {![regexp {^\S+\s+(\S+)\s+(\S+)\s+(\S+)$} [string tolower $comment] -> instance cell name]} {
+                    refuse $path $number "a $keyword line is '$keyword INSTANCE CELL $word'"
                 }
-                if {[dict exists $wraps $instance]} {
-                    refuse $path $number "wrap $instance is given twice"
+                if {[dict exists [set $table] $instance]} {
+                    refuse $path $number "$keyword $instance is given twice"
                 }
-                dict set wraps $instance [dict create cell $cell wrapper $wrapper line $number]
-            } elseif {[lindex [split $comment] 0] eq "copy"} {
-                if {![regexp {^copy\s+(\S+)\s+(\S+)\s+(\S+)$} [string tolower $comment] -> instance cell copy]} {
-                    refuse $path $number "a copy line is 'copy INSTANCE CELL SUBCIRCUIT'"
-                }
-                if {[dict exists $copies $instance]} {
-                    refuse $path $number "copy $instance is given twice"
-                }
-                dict set copies $instance [dict create cell $cell copy $copy line $number]
+                dict set $table $instance [dict create cell $cell $field $name line $number]
             } elseif {[lindex [split $comment] 0] eq "break"} {
                 add_break $path $number $comment breaks
                 if {$heading ni $break_sections} {
