@@ -34,7 +34,7 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 
 * device parameters need the schematic (signoff sim --schematic)
 .save v(outp) v(outn) v(xsha.xp) v(xsha.xn) v(xsha.o1p) v(xsha.o1n)
-.save @n.xsha.xota.xmlp.nsg13_lv_pmos[vds] @n.xsha.xota.xmlp.nsg13_lv_pmos[vdss] @n.xsha.xota.xmlp.nsg13_lv_pmos[gm] @n.xsha.xota.xmlp.nsg13_lv_pmos[gds] @n.xsha.xota.xmdp.nsg13_lv_nmos[vds] @n.xsha.xota.xmdp.nsg13_lv_nmos[vdss] @n.xsha.xota.xmdp.nsg13_lv_nmos[gm] @n.xsha.xota.xmdp.nsg13_lv_nmos[gds] @n.xsha.xota.xmpcp.nsg13_lv_pmos[vds] @n.xsha.xota.xmpcp.nsg13_lv_pmos[vdss] @n.xsha.xota.xmpcp.nsg13_lv_pmos[gm] @n.xsha.xota.xmpcp.nsg13_lv_pmos[gds] @n.xsha.xota.xmncp.nsg13_lv_nmos[vds] @n.xsha.xota.xmncp.nsg13_lv_nmos[vdss] @n.xsha.xota.xmncp.nsg13_lv_nmos[gm] @n.xsha.xota.xmncp.nsg13_lv_nmos[gds] @n.xsha.xota.xmtp.nsg13_lv_pmos[vds] @n.xsha.xota.xmtp.nsg13_lv_pmos[vdss] @n.xsha.xota.xmtp.nsg13_lv_pmos[gm] @n.xsha.xota.xmtp.nsg13_lv_pmos[gds] @n.xsha.xota.xmsp.nsg13_lv_nmos[vds] @n.xsha.xota.xmsp.nsg13_lv_nmos[vdss] @n.xsha.xota.xmsp.nsg13_lv_nmos[gm] @n.xsha.xota.xmsp.nsg13_lv_nmos[gds]
+.save @n.xsha.xota.xamp.xmlp.nsg13_lv_pmos[vds] @n.xsha.xota.xamp.xmlp.nsg13_lv_pmos[vdss] @n.xsha.xota.xamp.xmlp.nsg13_lv_pmos[gm] @n.xsha.xota.xamp.xmlp.nsg13_lv_pmos[gds] @n.xsha.xota.xamp.xmdp.nsg13_lv_nmos[vds] @n.xsha.xota.xamp.xmdp.nsg13_lv_nmos[vdss] @n.xsha.xota.xamp.xmdp.nsg13_lv_nmos[gm] @n.xsha.xota.xamp.xmdp.nsg13_lv_nmos[gds] @n.xsha.xota.xamp.xmpcp.nsg13_lv_pmos[vds] @n.xsha.xota.xamp.xmpcp.nsg13_lv_pmos[vdss] @n.xsha.xota.xamp.xmpcp.nsg13_lv_pmos[gm] @n.xsha.xota.xamp.xmpcp.nsg13_lv_pmos[gds] @n.xsha.xota.xamp.xmncp.nsg13_lv_nmos[vds] @n.xsha.xota.xamp.xmncp.nsg13_lv_nmos[vdss] @n.xsha.xota.xamp.xmncp.nsg13_lv_nmos[gm] @n.xsha.xota.xamp.xmncp.nsg13_lv_nmos[gds] @n.xsha.xota.xamp.xmtp.nsg13_lv_pmos[vds] @n.xsha.xota.xamp.xmtp.nsg13_lv_pmos[vdss] @n.xsha.xota.xamp.xmtp.nsg13_lv_pmos[gm] @n.xsha.xota.xamp.xmtp.nsg13_lv_pmos[gds] @n.xsha.xota.xamp.xmsp.nsg13_lv_nmos[vds] @n.xsha.xota.xamp.xmsp.nsg13_lv_nmos[vdss] @n.xsha.xota.xamp.xmsp.nsg13_lv_nmos[gm] @n.xsha.xota.xamp.xmsp.nsg13_lv_nmos[gds]
 
 .control
 tran 1n 4010n uic
@@ -67,7 +67,7 @@ foreach word $devices
   set device = ( $device $word )
   if $#device = 2
     set name = $device[1]
-    set model = @n.xsha.xota.{$name}.nsg13_lv_$device[2]
+    set model = @n.xsha.xota.xamp.{$name}.nsg13_lv_$device[2]
     let margin = vector(64)
     let gain = vector(64)
     let k = 0

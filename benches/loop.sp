@@ -36,48 +36,16 @@ xinner inp inn ap an xp xn en vdd vss jh_core
 .ends jh_core_wrap
 
 * AMPLIFIER WITH ITS INNER LOOPS BROKEN
-* a copy of jh_ota with the fold sinks' gates and the replica load's gate on nets of their
-* own, so that probes can close the first-stage common-mode loop and the servo of the CMFB
-* reference from outside; every device and size is the same
+* a copy of jh_ota's wiring with the common-mode detector's output and the replica load's
+* gate on nets of their own, so that probes can close the first-stage common-mode loop and
+* the servo of the CMFB reference from outside; its four blocks are jh_ota's own
 .subckt jh_ota_loop inp inn outp outn o1p o1n cmc vbl vcm vbp vbpc vbnc vbn vdd vss
-* break xmsp ncm ncmg
-* break xmsn ncm ncmg
-* break xmrl vbl vblg
-xmtail ts vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24
-xm1 f1p inp ts ts sg13_lv_pmos w=160u l=0.25u ng=16
-xm2 f1n inn ts ts sg13_lv_pmos w=160u l=0.25u ng=16
-xmsp f1p ncmg vss vss sg13_lv_nmos w=80u l=1u ng=16
-xmsn f1n ncmg vss vss sg13_lv_nmos w=80u l=1u ng=16
-xmncp o1p vbnc f1p vss sg13_lv_nmos w=60u l=0.5u ng=8
-xmncn o1n vbnc f1n vss sg13_lv_nmos w=60u l=0.5u ng=8
-xmpcp o1p vbpc dp vdd sg13_lv_pmos w=96u l=0.4u ng=16
-xmpcn o1n vbpc dn vdd sg13_lv_pmos w=96u l=0.4u ng=16
-xmtp dp vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
-xmtn dn vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
-xmep e o1p vss vss sg13_lv_nmos w=1.5u l=0.5u
-xmen e o1n vss vss sg13_lv_nmos w=1.5u l=0.5u
-xmed e e vdd vdd sg13_lv_pmos w=8u l=0.5u
-xmem ncm e vdd vdd sg13_lv_pmos w=8u l=0.5u
-xmnd ncm ncm vss vss sg13_lv_nmos w=9u l=1u ng=2
-xmdp outp o1p vss vss sg13_lv_nmos w=75u l=0.5u ng=15
-xmdn outn o1n vss vss sg13_lv_nmos w=75u l=0.5u ng=15
-xmlp outp cmc vdd vdd sg13_lv_pmos w=315u l=0.2u ng=30
-xmln outn cmc vdd vdd sg13_lv_pmos w=315u l=0.2u ng=30
-xclp outp vss cap_cmim w=42.4u l=42.4u
-xcln outn vss cap_cmim w=42.4u l=42.4u
-xrzp o1p zp vss rsil w=2u l=36u
-xrzn o1n zn vss rsil w=2u l=36u
-xccp zp outp cap_cmim w=51.6u l=51.6u
-xccn zn outn cap_cmim w=51.6u l=51.6u
-xmrp rd o1p vss vss sg13_lv_nmos w=5u l=0.5u
-xmrn rd o1n vss vss sg13_lv_nmos w=5u l=0.5u
-xmrl rd vblg vdd vdd sg13_lv_pmos w=42u l=0.2u ng=4
-xmst rs vbn vss vss sg13_lv_nmos w=1u l=1u
-xmsr sm rd rs vss sg13_lv_nmos w=2u l=4u
-xmsv vbl vcm rs vss sg13_lv_nmos w=2u l=4u
-xmsd sm sm vdd vdd sg13_lv_pmos w=2u l=1u
-xmsm vbl sm vdd vdd sg13_lv_pmos w=2u l=1u
-xcbl vbl vss cap_cmim w=36.5u l=36.5u
+* break xdet ncm ncmd
+* break xrep vbl vblg
+xamp inp inn outp outn o1p o1n cmc ncm vbp vbpc vbnc vdd vss jh_ota_amp
+xdet o1p o1n ncmd vdd vss jh_ota_cmdet
+xrep o1p o1n rd vblg vdd vss jh_ota_replica
+xservo rd vbl vcm vbn vdd vss jh_ota_servo
 .ends jh_ota_loop
 
 * JH_SHA WIRING WITH LOOP BREAKS
@@ -126,8 +94,8 @@ ibrkp 0 outp dc 0 ac 0
 ibrkn outn 0 dc 0 ac 0
 vbrkc cmco cmcf dc 0 ac 0
 ibrkc 0 cmco dc 0 ac 0
-vbrkf xota.ncmg xota.ncm dc 0 ac 0
-ibrkf 0 xota.ncmg dc 0 ac 0
+vbrkf xota.ncm xota.ncmd dc 0 ac 0
+ibrkf 0 xota.ncm dc 0 ac 0
 vbrks xota.vblg vbl dc 0 ac 0
 ibrks 0 xota.vblg dc 0 ac 0
 
@@ -191,7 +159,7 @@ xhold_pos_latch xclk.xpos_latch.qint held
 xhold_neg_latch xclk.xneg_latch.qint held
 
 .control
-save v(xp) v(xn) v(outp) v(outn) v(vcm) v(o1p) v(o1n) v(vbl) v(cmcf) v(cmco) v(otap) v(otan) v(xota.ncm) v(xota.ncmg) v(xota.vblg)
+save v(xp) v(xn) v(outp) v(outn) v(vcm) v(o1p) v(o1n) v(vbl) v(cmcf) v(cmco) v(otap) v(otan) v(xota.ncm) v(xota.ncmd) v(xota.vblg)
 save i(vbrkp) i(vbrkn) i(vbrkc) i(vbrkf) i(vbrks)
 save v(xs3p.xcore.gate) v(xs3n.xcore.gate) v(xcmfb.xs3p.xcore.gate) v(xcmfb.xs4p.gate) v(xcmfb.xs3n.xcore.gate) v(xcmfb.xs4n.gate)
 set pinned = ( s1p_bottom s1n_bottom s2p_bottom s2n_bottom s2x_bottom s3p_bottom s3n_bottom s4_bottom s5_bottom refresh_vcm_p_bottom refresh_vbl_p_bottom refresh_vcm_n_bottom refresh_vbl_n_bottom share_out_p_bottom share_cmc_p_bottom share_out_n_bottom share_cmc_n_bottom p1 p1e p1s p2 pt_short pt_pos pt_neg tm_latch short_latch pos_latch neg_latch )
@@ -209,7 +177,7 @@ set compared = ( outp outn cmcf o1p o1n vbl )
 * LOOPS CLOSED AT ZERO OUTPUT
 * name, voltage probe, current probe, driving side and driven side of the break
 set loops = ( cm vbrkc ibrkc cmcf cmco )
-set loops = ( $loops fs_cm vbrkf ibrkf xota.ncm xota.ncmg )
+set loops = ( $loops fs_cm vbrkf ibrkf xota.ncmd xota.ncm )
 set loops = ( $loops servo vbrks ibrks vbl xota.vblg )
 
 set op_errors = ( )

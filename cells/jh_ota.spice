@@ -1,57 +1,13 @@
 * JH_OTA TWO-STAGE FULLY DIFFERENTIAL AMPLIFIER
+* A level of four leaf blocks, which the netlist of the leaves supplies: the amplifier
+* (jh_ota_amp) and the three circuits that set its levels, the first-stage common-mode
+* detector (jh_ota_cmdet) and the replica and servo of the CMFB reference (jh_ota_replica,
+* jh_ota_servo). The fold sinks' gates close the first-stage common-mode loop on the
+* detector's output ncm, and the replica load's gate closes the servo on its output vbl;
+* the loop bench opens both loops between these blocks.
 .subckt jh_ota inp inn outp outn o1p o1n cmc vbl vcm vbp vbpc vbnc vbn vdd vss
-
-* INPUT PAIR AND TAIL
-* pair bulk is tied to the shared source so that the tail keeps headroom at slow_cold
-xmtail ts vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24       ; 24 bias units, 540 uA
-xm1 f1p inp ts ts sg13_lv_pmos w=160u l=0.25u ng=16          ; gm near 3.3 mS, with Cc sets the loop bandwidth
-xm2 f1n inn ts ts sg13_lv_pmos w=160u l=0.25u ng=16
-
-* FOLDING BRANCHES
-* fold sinks take the tail plus the cascode current, so slewing never starves a branch
-xmsp f1p ncm vss vss sg13_lv_nmos w=80u l=1u ng=16           ; 540 uA, area sets most of the input offset
-xmsn f1n ncm vss vss sg13_lv_nmos w=80u l=1u ng=16
-xmncp o1p vbnc f1p vss sg13_lv_nmos w=60u l=0.5u ng=8        ; cascode
-xmncn o1n vbnc f1n vss sg13_lv_nmos w=60u l=0.5u ng=8
-xmpcp o1p vbpc dp vdd sg13_lv_pmos w=96u l=0.4u ng=16        ; cascode
-xmpcn o1n vbpc dn vdd sg13_lv_pmos w=96u l=0.4u ng=16
-xmtp dp vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12         ; 12 bias units, 270 uA
-xmtn dn vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
-
-* FIRST-STAGE COMMON MODE
-* sense devices are 1/50 replicas of the output drivers, so the first-stage
-* level settles where the second stage draws its design current
-xmep e o1p vss vss sg13_lv_nmos w=1.5u l=0.5u
-xmen e o1n vss vss sg13_lv_nmos w=1.5u l=0.5u
-xmed e e vdd vdd sg13_lv_pmos w=8u l=0.5u                    ; diode, keeps e near the output level
-xmem ncm e vdd vdd sg13_lv_pmos w=8u l=0.5u                  ; mirror 1:1
-xmnd ncm ncm vss vss sg13_lv_nmos w=9u l=1u ng=2             ; sinks are 8.9 times this diode
-
-* OUTPUT STAGE
-xmdp outp o1p vss vss sg13_lv_nmos w=75u l=0.5u ng=15        ; 1.5 mA, long for gain, wide for swing at 1.08 V
-xmdn outn o1n vss vss sg13_lv_nmos w=75u l=0.5u ng=15
-xmlp outp cmc vdd vdd sg13_lv_pmos w=315u l=0.2u ng=30       ; load, 0.2 V drop at 0.85 V out
-xmln outn cmc vdd vdd sg13_lv_pmos w=315u l=0.2u ng=30
-xclp outp vss cap_cmim w=42.4u l=42.4u                       ; 2.7 pF, sets the second stage's noise
-xcln outn vss cap_cmim w=42.4u l=42.4u
-
-* MILLER COMPENSATION
-xrzp o1p zp vss rsil w=2u l=36u                              ; nulling, about 1/gm2
-xrzn o1n zn vss rsil w=2u l=36u
-xccp zp outp cap_cmim w=51.6u l=51.6u                        ; 4 pF, sets the first stage's noise
-xccn zn outn cap_cmim w=51.6u l=51.6u
-
-* CMFB REFERENCE
-* The SC CMFB settles the outputs at VCM + cmc - vbl, so vbl must be the load's gate voltage
-* at the drivers' current with its drain at VCM. A branch of two driver fingers and four load
-* fingers copies one output branch at 2/15 of its current, and a servo holds its drain at VCM.
-xmrp rd o1p vss vss sg13_lv_nmos w=5u l=0.5u                 ; one driver finger on each side
-xmrn rd o1n vss vss sg13_lv_nmos w=5u l=0.5u
-xmrl rd vbl vdd vdd sg13_lv_pmos w=42u l=0.2u ng=4           ; load fingers at the load's density
-xmst rs vbn vss vss sg13_lv_nmos w=1u l=1u                   ; quarter unit keeps the servo slow
-xmsr sm rd rs vss sg13_lv_nmos w=2u l=4u                   ; long pair, low gain-bandwidth
-xmsv vbl vcm rs vss sg13_lv_nmos w=2u l=4u
-xmsd sm sm vdd vdd sg13_lv_pmos w=2u l=1u
-xmsm vbl sm vdd vdd sg13_lv_pmos w=2u l=1u
-xcbl vbl vss cap_cmim w=36.5u l=36.5u                        ; 2 pF, dominant pole of the servo
+xamp inp inn outp outn o1p o1n cmc ncm vbp vbpc vbnc vdd vss jh_ota_amp
+xdet o1p o1n ncm vdd vss jh_ota_cmdet
+xrep o1p o1n rd vbl vdd vss jh_ota_replica
+xservo rd vbl vcm vbn vdd vss jh_ota_servo
 .ends jh_ota

@@ -1,4 +1,6 @@
 * JH_SHA ANALOG TOP
+.include jh_ota.spice
+
 .subckt jh_sha inp inn outp outn vcm vrefp vrefn clk tm sel_short sel_pos sel_neg vdda vddd vss
 
 * CLOCKS

@@ -343,10 +343,18 @@ With the bootstrapped S2, the sfdr bench at typ read 90.7 dB with its largest sp
 Inner loops of the amplifier
 ----------------------------
 
-The loop bench now shows every feedback loop of the hold configuration. It breaks the differential loop at the amplifier outputs as before, and, in a copy of jh_ota that ``tests/test_loop_copy.tcl`` compares with the cell, the first stage's own common-mode loop between its diode and the fold sinks' gates, and the reference servo between its output and the replica load's gate. One transient holds zero, +0.5 V and -0.5 V in turn, and each level gets its own held operating point and differential margin.
+The loop bench now shows every feedback loop of the hold configuration. It breaks the differential loop at the amplifier outputs as before, the first stage's own common-mode loop between the detector's output and the fold sinks' gates, and the reference servo between its output and the replica load's gate. One transient holds zero, +0.5 V and -0.5 V in turn, and each level gets its own held operating point and differential margin.
 
 - The differential margin changed by at most 0.5 degrees between zero and +-0.5 V held output at every corner, so the drivers' loss of gm at the swing peaks does not reach the loop's crossover.
 - The first stage's common-mode loop has the least margin, 54.8 degrees at fast_cold against 61.5 degrees at slow_hot (``signoff sim signoff/jiahold.toml loop``, extracted core). The project row asks 45 degrees.
+
+The planted Miller fault passed the loop bench
+----------------------------------------------
+
+The first CI run with the inner loops failed its fault check: with the Miller capacitors at a quarter of their size, no corner of the phase_margin row failed.
+
+- Cause: to open the inner loops, the loop bench held a device-by-device copy of jh_ota, which ``tests/test_loop_copy.tcl`` compared with the cell. The fault's patch changes the cell, so the bench went on simulating the unchanged copy. The bench could not see any change of the amplifier at all.
+- Fix: jh_ota became a level of four leaf blocks, the amplifier (jh_ota_amp), the first-stage common-mode detector (jh_ota_cmdet), and the replica (jh_ota_replica) and servo (jh_ota_servo) of the CMFB reference. Both inner loops close between these blocks, so the loop bench copies only the four instance lines of jh_ota and opens the loops there, and every device comes from the cells. With the fault the bench now reads 35.2 degrees of differential margin and 25.5 degrees on the first-stage common-mode loop at typ, against 75.0 and 58.5 degrees without it (``signoff sim signoff/jiahold.toml loop --corner typ`` on a patched copy, extracted core).
 
 Every bootstrapped switch in the stress bench
 ---------------------------------------------

@@ -37,7 +37,7 @@ puts $channel ".lib $kit/libs.tech/ngspice/models/cornerRES.lib res_typ"
 puts $channel ".lib $kit/libs.tech/ngspice/models/cornerCAP.lib cap_typ"
 puts $channel ".lib $kit/libs.tech/ngspice/models/cornerDIO.lib dio_tt"
 puts $channel ".include $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-foreach cell {jh_bootcore jh_bootsw jh_core jh_ota jh_cmfb jh_bias jh_testin jh_clkgen} {
+foreach cell {jh_bootcore jh_bootsw jh_core jh_ota_amp jh_ota_cmdet jh_ota_replica jh_ota_servo jh_cmfb jh_bias jh_testin jh_clkgen} {
     puts $channel ".include [file join $root cells $cell.spice]"
 }
 puts $channel ".include $sequencer"
