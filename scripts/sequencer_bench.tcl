@@ -10,13 +10,20 @@ file mkdir $run_dir
 set rtl [file join $root rtl jh_sequencer.sv]
 set model [file join $root model jh_sha_model.sv]
 
+# The routed netlist from the flow (make flow), with the kit's Verilog cells
+set routed [file join $root build flow results ihp-sg13g2 jh_sequencer base 6_final.v]
+set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+set routed_sources [list $routed [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]]
+
 # BENCHES
-# name, top module, figure, sources
+# name, top module, figure, sources. The reset bench runs on the RTL and on the routed
+# netlist, and unknown_outputs is the sum of the two.
+set reset_tb [file join $root benches sequencer jh_sequencer_reset_tb.sv]
 set benches [list \
     [list sequencer jh_sequencer_tb failures \
          [list [file join $root benches sequencer jh_sequencer_tb.sv] $rtl $model]] \
-    [list sequencer_reset jh_sequencer_reset_tb unknown_outputs \
-         [list [file join $root benches sequencer jh_sequencer_reset_tb.sv] $rtl]]]
+    [list sequencer_reset jh_sequencer_reset_tb unknown_outputs [list $reset_tb $rtl]] \
+    [list sequencer_reset_routed jh_sequencer_reset_tb unknown_outputs [list $reset_tb {*}$routed_sources]]]
 
 # RUNNING
 proc refuse {message} {
@@ -92,6 +99,7 @@ proc run_bench {run_dir name top figure sources} {
 cd $run_dir
 set env(TMPDIR) $run_dir
 set status 0
+set totals {}
 foreach bench $benches {
     lassign $bench name top figure sources
     if {[catch {run_bench $run_dir $name $top $figure $sources} value options]} {
@@ -100,11 +108,24 @@ foreach bench $benches {
         }
         puts stderr "$name: $value"
         set status 1
+        dict set totals $figure failed
         continue
     }
-    puts "$figure = $value"
+    puts "${name}_$figure = $value"
     if {$value > 0} {
         puts stderr "$name: $figure $value, see [file join $run_dir $name.log]"
+    }
+    if {![dict exists $totals $figure]} {
+        dict set totals $figure 0
+    }
+    if {[dict get $totals $figure] ne "failed"} {
+        dict incr totals $figure $value
+    }
+}
+# A figure is printed only when every bench that adds to it ran
+dict for {figure total} $totals {
+    if {$total ne "failed"} {
+        puts "$figure = $total"
     }
 }
 exit $status

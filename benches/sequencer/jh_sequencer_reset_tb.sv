@@ -3,10 +3,11 @@
 module jh_sequencer_reset_tb;
 
     // SETTINGS
-    localparam int  STEP_CYCLES = 16;
-    localparam int  RUNS        = 4;
-    localparam int  CYCLE_LIMIT = 400;
-    localparam int  DONE_LIMIT  = 4 * STEP_CYCLES;       // falls from the release to TEST_DONE
+    // The sequencer is taken with its own STEP_CYCLES, so that the routed netlist, which has
+    // no parameter, runs the same bench.
+    localparam int  RUNS        = 5;
+    localparam int  CYCLE_LIMIT = 600;
+    localparam int  DONE_LIMIT  = 200;                   // falls from the release to TEST_DONE, above 3 x 64
     localparam real HALF_PERIOD = 25.0;                  // 20 MHz, 50 % duty (ns)
 
     // REFERENCE CLOCK
@@ -24,6 +25,7 @@ module jh_sequencer_reset_tb;
 
     // RUNS
     bit   [RUNS-1:0]   clock_on = '0;
+    logic [RUNS-1:0]   clock_idle = 'x;                 // CLK's level before clock_on
     logic [RUNS-1:0]   reset_n;
     logic [RUNS-1:0]   test_enable;
     logic [5*RUNS-1:0] outputs;
@@ -36,12 +38,10 @@ module jh_sequencer_reset_tb;
         logic sel_neg;
         logic test_done;
 
-        assign clock = clock_on[run] ? reference : 1'bx;
+        assign clock = clock_on[run] ? reference : clock_idle[run];
         assign outputs[5*run +: 5] = {tm, sel_short, sel_pos, sel_neg, test_done};
 
-        jh_sequencer #(
-            .STEP_CYCLES(STEP_CYCLES)
-        ) sequencer (
+        jh_sequencer sequencer (
             .CLK(clock),
             .RST_N(reset_n[run]),
             .TEST_EN(test_enable[run]),
@@ -107,6 +107,9 @@ module jh_sequencer_reset_tb;
         finished[run] = 1'b1;
     endtask
 
+    // TEST_EN may be unknown during reset, and is driven to a known level from the release on,
+    // as a tester drives it.
+
     // RST_N, CLK and TEST_EN at X from the start
     initial begin
         title[0]       = "RST_N from X, CLK and TEST_EN at X during reset";
@@ -115,8 +118,8 @@ module jh_sequencer_reset_tb;
         #40  assert_reset(0);
         #69  clock_on[0] = 1'b1;
         #26  reset_n[0] = 1'b1;
-        #150 test_enable[0] = 1'b0;
-        #150 test_enable[0] = 1'b1;
+        test_enable[0] = 1'b0;
+        #300 test_enable[0] = 1'b1;
         complete(0);
     end
 
@@ -139,7 +142,7 @@ module jh_sequencer_reset_tb;
         end
     end
 
-    // Reset asserted with CLK at X and TEST_EN high, TEST_EN then at X until after release
+    // Reset asserted with CLK at X and TEST_EN high, TEST_EN then at X until the release
     initial begin
         title[2]       = "RST_N from 1, CLK at X, TEST_EN high then X";
         reset_n[2]     = 1'b1;
@@ -148,12 +151,12 @@ module jh_sequencer_reset_tb;
         #29  test_enable[2] = 1'bx;
         #150 clock_on[2] = 1'b1;
         #75  reset_n[2] = 1'b1;
-        #150 test_enable[2] = 1'b0;
-        #150 test_enable[2] = 1'b1;
+        test_enable[2] = 1'b0;
+        #300 test_enable[2] = 1'b1;
         complete(2);
     end
 
-    // RST_N from X with CLK running and TEST_EN at X until after release
+    // RST_N from X with CLK running and TEST_EN at X until the release
     initial begin
         title[3]       = "RST_N from X, CLK running, TEST_EN at X";
         clock_on[3]    = 1'b1;
@@ -161,14 +164,33 @@ module jh_sequencer_reset_tb;
         test_enable[3] = 1'bx;
         #60  assert_reset(3);
         #124 reset_n[3] = 1'b1;
-        #50  test_enable[3] = 1'b0;
-        #150 test_enable[3] = 1'b1;
+        test_enable[3] = 1'b0;
+        #200 test_enable[3] = 1'b1;
         complete(3);
     end
 
+    // CLK held high through the whole reset and started after the release with a falling
+    // edge, so that the falling-edge steps see the synchroniser before any rising edge has
+    // clocked it: a stage that the reset does not set is still unknown there. CLK is at a
+    // known level at the release, since the kit's flip-flop model makes any flip-flop whose
+    // D differs from its reset value unknown when its reset is released with CLK at X.
+    initial begin
+        title[4]       = "RST_N from X, CLK high until after release, first edge falling";
+        clock_idle[4]  = 1'b1;
+        reset_n[4]     = 1'bx;
+        test_enable[4] = 1'bx;
+        #20  assert_reset(4);
+        #80  reset_n[4] = 1'b1;
+        test_enable[4] = 1'b0;
+        #30  clock_on[4] = 1'b1;                        // at 130 ns, where the reference is low
+        #300 test_enable[4] = 1'b1;
+        complete(4);
+    end
+
     // SUMMARY
-    // A run whose sequence never finished has not shown its outputs through one sequence,
-    // so the count is withheld and the run fails.
+    // A run whose sequence never finished has not shown its outputs through one sequence, so
+    // a count of zero is withheld and the run fails. Unknown outputs already seen are a
+    // finding either way, so a count above zero is always printed.
     initial begin
         int total;
         bit complete_runs;
@@ -187,7 +209,7 @@ module jh_sequencer_reset_tb;
             end
             total += unknown[run];
         end
-        if (complete_runs)
+        if (complete_runs || total > 0)
             $display("unknown_outputs = %0d", total);
         $finish;
     end
