@@ -11,7 +11,7 @@ proc fail {message {status 1}} {
 }
 
 proc usage {} {
-    fail "usage: spectrum.tcl sfdr FILE ?-points N? ?-bin K? | tone -bin K -reference A -name NAME ?-points N? FILE ?FILE ...? | fit -cycles C -period P -reference A -name NAME FILE ?FILE ...?" 2
+    fail "usage: spectrum.tcl sfdr FILE ?-points N? ?-bin K? | bins FILE ?-points N? ?-bin K? | tone -bin K -reference A -name NAME ?-points N? FILE ?FILE ...? | fit -cycles C -period P -reference A -name NAME FILE ?FILE ...?" 2
 }
 
 # NUMBERS
@@ -192,7 +192,12 @@ proc name_option {options} {
 
 # SFDR AND SNDR
 
-proc measure_sfdr {arguments} {
+# Full scale is 0.5 V differential peak, a mean square of 0.125 V^2
+set full_scale_power 0.125
+
+# Powers of bins 1 to N/2 of one record, with its fundamental, its worst spur and the sum of
+# every bin but the fundamental
+proc judge_record {arguments} {
     lassign [parse_arguments $arguments {-points -bin}] options files
     if {[llength $files] != 1} {
         usage
@@ -235,10 +240,36 @@ proc measure_sfdr {arguments} {
         }
     }
 
+    return [dict create bins $bins powers $powers fundamental $fundamental signal $signal \
+        spur $spur spur_power $spur_power others $others]
+}
+
+proc measure_sfdr {arguments} {
+    set judged [judge_record $arguments]
+    dict with judged {}
+
     print_figure sfdr_db [decibels $signal $spur_power]
     puts "fundamental_bin = $fundamental"
     puts "spur_bin = $spur"
     print_figure sndr_db [decibels $signal $others]
+}
+
+# One line a bin for plotting, with the fundamental and the worst spur that sfdr reports
+proc list_bins {arguments} {
+    set judged [judge_record $arguments]
+    dict with judged {}
+
+    puts "# bin level_dbfs role"
+    foreach bin $bins power $powers {
+        if {$bin == $fundamental} {
+            set role fundamental
+        } elseif {$bin == $spur} {
+            set role spur
+        } else {
+            set role -
+        }
+        puts [format "%d %.4f %s" $bin [decibels $power $::full_scale_power] $role]
+    }
 }
 
 # TONE LEVEL
@@ -308,6 +339,9 @@ proc measure_fit {arguments} {
 switch -- [lindex $argv 0] {
     sfdr {
         measure_sfdr [lrange $argv 1 end]
+    }
+    bins {
+        list_bins [lrange $argv 1 end]
     }
     tone {
         measure_tone [lrange $argv 1 end]

@@ -56,6 +56,73 @@ check_figure sndr_4096 $values spur_bin 2042 0
 check_figure sndr_4096 $values sfdr_db 70.0 0.01
 check_figure sndr_4096 $values sndr_db [expr {-[power_sum_db -70 -72 -70]}] 0.01
 
+# BIN LEVELS
+
+# Level and role of every bin, each line checked for its form
+proc bin_levels {label result} {
+    set levels {}
+    check "$label exit code" {[dict get $result code] == 0} [dict get $result message]
+    foreach line [split [string trim [dict get $result output]] \n] {
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^([0-9]+) (-?[0-9]+\.[0-9]+) (fundamental|spur|-)$} $line -> bin level role]} {
+            dict set levels $bin [list $level $role]
+        } else {
+            check "$label bin line" 0 "'$line'"
+        }
+    }
+    return $levels
+}
+
+proc check_bin {label levels bin expected_level expected_role tolerance} {
+    if {![dict exists $levels $bin]} {
+        check "$label bin $bin" 0 "missing"
+        return
+    }
+    lassign [dict get $levels $bin] level role
+    check "$label bin $bin level" {abs($level - $expected_level) <= $tolerance} "is $level, expected $expected_level"
+    check "$label bin $bin role" {$role eq $expected_role} "is '$role', expected '$expected_role'"
+}
+
+proc check_floor {label levels skipped} {
+    set raised {}
+    dict for {bin entry} $levels {
+        if {$bin ni $skipped && [lindex $entry 0] > -200.0} {
+            lappend raised $bin
+        }
+    }
+    check "$label other bins" {[llength $raised] == 0} $raised
+}
+
+set levels [bin_levels bins_tone [run bins [case bins_tone.txt]]]
+set every_bin {}
+for {set bin 1} {$bin <= 32} {incr bin} {
+    lappend every_bin $bin
+}
+check "bins_tone bins" {[dict keys $levels] eq $every_bin} [dict keys $levels]
+check_bin bins_tone $levels 13 [expr {20.0 * log10(0.25 / 0.5)}] fundamental 0.01
+check_bin bins_tone $levels 26 [expr {20.0 * log10(0.0025 / 0.5)}] spur 0.01
+check_floor bins_tone $levels {13 26}
+
+# The same judgement as sfdr, also with the fundamental forced
+set levels [bin_levels "tone_spur70 bins" [run bins [case tone_spur70.txt]]]
+check_bin "tone_spur70 bins" $levels 31 [expr {20.0 * log10(0.445 / 0.5)}] fundamental 0.01
+check_bin "tone_spur70 bins" $levels 29 [expr {20.0 * log10(0.445 / 0.5) - 70.0}] spur 0.01
+
+set levels [bin_levels "tone_spur70 bins -bin 29" [run bins [case tone_spur70.txt] -bin 29]]
+check_bin "tone_spur70 bins -bin 29" $levels 29 [expr {20.0 * log10(0.445 / 0.5) - 70.0}] fundamental 0.01
+check_bin "tone_spur70 bins -bin 29" $levels 31 [expr {20.0 * log10(0.445 / 0.5)}] spur 0.01
+
+# A Nyquist term reads 3.01 dB above a sinusoid of the same amplitude in any other bin
+set levels [bin_levels "sndr_64 bins" [run bins [case sndr_64.txt]]]
+check_bin "sndr_64 bins" $levels 32 [expr {20.0 * log10(0.445 / 0.5) - 68.0 + 10.0 * log10(2.0)}] spur 0.01
+
+check_refused "bins missing file" [run bins [case absent.txt]] absent.txt
+check_refused "bins garbled" [run bins [case garbled.txt]] garbled.txt:11:
+check_refused "bins short count" [run bins [case short_count.txt]] short_count.txt:64:
+check_usage "bins without a file" [run bins] usage
+
 # TONE LEVEL
 
 set values [figures small_tone [run tone -bin 31 -reference 0.5 -name level_dbc [case small_tone.txt]]]

@@ -89,6 +89,13 @@ for {set index 0} {$index < 100} {incr index} {
 }
 write_case sndr_4096.txt column [record 4096 0.0 $components]
 
+# BIN LEVEL CASES
+
+# -6.02 dBFS at bin 13 and -46.02 dBFS at bin 26, over an offset that must not show
+write_case bins_tone.txt index [record 64 0.1 [list \
+    13 0.25 0.7 \
+    26 0.0025 1.9]]
+
 # TONE CASES
 
 write_case small_tone.txt column [record 64 0.6 [list \
