@@ -13,7 +13,6 @@ unit:
 	tclsh tests/test_spectrum.tcl
 	tclsh tests/test_loop_copy.tcl
 	tclsh tests/test_model_fit.tcl
-	tclsh tests/test_plot.tcl
 
 # Whole sign-off of every configuration, as CI runs it.
 test: all layout-check signoff
@@ -94,17 +93,26 @@ RUN ?= the last signoff run of the working tree
 SPEC_RUNS := build/signoff/jiahold/spec
 SFDR_CORNER ?= slow_cold
 MODEL_CORNER ?= slow_cold
+STEP_CORNER ?= typ
+PLOT_DIR ?= doc
+BINS := build/plots
 
+# The step window is the hold of sample 25 (+0.5 V) in benches/model/held_input.tcl, 24.5 ns
+# from its clk fall at 30.1 ns + 50 ns k, and the mark is the 22 ns read of the next stage
 .PHONY: plots area model-fault
 plots:
-	tclsh scripts/plot.tcl spectrum $(SPEC_RUNS)/sfdr/$(SFDR_CORNER)/held.txt doc/sfdr_spectrum.png \
-	    -caption "sfdr bench, $(SFDR_CORNER), extracted core, $(RUN)"
-	tclsh scripts/plot.tcl step $(SPEC_RUNS)/model/typ/settle.txt doc/step_response.png \
-	    -from 1280.1n -to 1304.6n -mark 1302.1n \
-	    -caption "model bench fit deck, typ, +0.5 V sample, extracted core, $(RUN)"
-	tclsh scripts/plot.tcl compare $(SPEC_RUNS)/model/$(MODEL_CORNER)/held.txt \
-	    $(SPEC_RUNS)/model/$(MODEL_CORNER)/model_64.txt doc/model_against_transistors.png \
-	    -caption "model bench, $(MODEL_CORNER), transistors with the extracted core against the model, $(RUN)"
+	mkdir -p $(BINS) $(PLOT_DIR)
+	tclsh scripts/spectrum.tcl bins $(SPEC_RUNS)/sfdr/$(SFDR_CORNER)/held.txt -bin 31 > $(BINS)/sfdr.txt
+	gnuplot -c scripts/plots/spectrum.gp $(BINS)/sfdr.txt $(PLOT_DIR)/sfdr_spectrum.png \
+	    "sfdr bench, $(SFDR_CORNER), extracted core, $(RUN)"
+	gnuplot -e "start = 1280.1e-9; stop = 1304.6e-9; mark = 1302.1e-9" -c scripts/plots/step.gp \
+	    $(SPEC_RUNS)/model/$(STEP_CORNER)/settle.txt $(PLOT_DIR)/step_response.png \
+	    "model bench fit deck, $(STEP_CORNER), +0.5 V sample, extracted core, $(RUN)"
+	tclsh scripts/spectrum.tcl bins $(SPEC_RUNS)/model/$(MODEL_CORNER)/held.txt -bin 31 > $(BINS)/transistor.txt
+	tclsh scripts/spectrum.tcl bins $(SPEC_RUNS)/model/$(MODEL_CORNER)/model_64.txt -bin 31 > $(BINS)/model.txt
+	gnuplot -c scripts/plots/compare.gp $(BINS)/transistor.txt $(BINS)/model.txt \
+	    $(PLOT_DIR)/model_against_transistors.png \
+	    "model bench, $(MODEL_CORNER), transistors with the extracted core against the model, $(RUN)"
 
 # Device areas of the whole top from its flat netlist, and the drawn core
 area: layout netlist

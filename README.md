@@ -136,7 +136,7 @@ The planted circuit fault miller_quarter (tests/faults/miller_quarter.patch, the
 
 ## Checks
 
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3 and netgen, Icarus Verilog 13 (`iverilog`, `vvp`), OpenROAD with the OpenROAD flow scripts and their ihp-sg13g2 platform under `$FLOW_HOME` (`/opt/orfs/flow` when unset), Yosys with its built-in slang front end (run by the flow), ImageMagick 7 (`magick`) with the DejaVu fonts for the plots and their unit test, Tcl 8.6 (`tclsh` with tcllib), GNU make and the sign-off command `signoff`. KLayout's Python module (`$PYTHON_EXE`) is needed only to redraw doc/jh_core.png and for `make area`. `signoff` is the project's sign-off and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. While items stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
+The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3 and netgen, Icarus Verilog 13 (`iverilog`, `vvp`), OpenROAD with the OpenROAD flow scripts and their ihp-sg13g2 platform under `$FLOW_HOME` (`/opt/orfs/flow` when unset), Yosys with its built-in slang front end (run by the flow), gnuplot 6 (`gnuplot-nox`) with the DejaVu fonts for the plots, Tcl 8.6 (`tclsh` with tcllib), GNU make and the sign-off command `signoff`. KLayout's Python module (`$PYTHON_EXE`) is needed only to redraw doc/jh_core.png and for `make area`. `signoff` is the project's sign-off and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. While items stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
 
 The test command is
 
@@ -144,7 +144,7 @@ The test command is
 make test
 ```
 
-which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of jh_sha and jh_ota, `tests/test_model_fit.tcl` for the model fits and `tests/test_plot.tcl` for the plot script), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the model bench on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
+which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of jh_sha and jh_ota, and `tests/test_model_fit.tcl` for the model fits), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the model bench on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
 
 `.ci/run` in a fresh clone of commit 8aba081 with an empty HOME and `../shared` beside it passed in 54 min 12 s on 8 cores, with SIGNOFF OPEN on both configurations and only pending items open. The spec check of signoff/jiahold.toml took 47 min 55 s and its planted faults 4 min 1 s, the unit tests and the flow about 2 min, and signoff/jiahold_core.toml under a minute. This is over the 30 min that CI aims at. The benches added in this round take about 150 of the 370 minutes of run time: the model bench 20 min at each corner, because its transistor record runs at `reltol=3e-4` (10.5 min at 1e-3 in the sfdr bench, both with all 8 cores busy) beside its fit decks, and the testmode bench of the whole top 17 to 19 min at each corner. signoff starts the runs in the order of the locked rows, so these long runs start in the second half. For the first 20 minutes a model bench run of the fault copy (two ngspice processes) shared the machine. The run was not repeated without `../shared`, and nothing in the lock handling changed. The figures in the tables above come from that run. These are benchmarks, not timed tests.
 

@@ -92,7 +92,7 @@ Project rows of our own, in the same run:
 
 ![Drawn sampling core](jh_core.png)
 
-The first three are drawn by `make plots` (scripts/plot.tcl) from the CI run of commit 8aba081, and each names its run in its caption. The step response is the hold of the full-scale sample in the model bench's fit deck, which is the whole SHA with the extracted core. The layout is drawn by scripts/core_png.py from build/layout/jh_core.gds.
+The first three are drawn by `make plots`, with the bin levels from scripts/spectrum.tcl and the gnuplot scripts in scripts/plots, and each names its run in its caption. The images here are from the CI run of commit 8aba081 and were drawn before the plots moved to gnuplot. The step response is the hold of the full-scale sample in the model bench's fit deck, which is the whole SHA with the extracted core. The layout is drawn by scripts/core_png.py from build/layout/jh_core.gds.
 
 ## Operation
 
