@@ -39,6 +39,11 @@ layout-check: layout
 clean:
 	rm -rf build
 
+# Versions of the tools and of the kit on this machine
+.PHONY: versions
+versions:
+	@tclsh scripts/versions.tcl
+
 # Test sequencer: its Icarus benches, the kit's OpenROAD flow, and the gate-level netlist
 # that the jiahold top simulates
 sequencer:

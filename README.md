@@ -136,7 +136,7 @@ The planted circuit fault miller_quarter (tests/faults/miller_quarter.patch, the
 
 ## Checks
 
-The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3 and netgen, Icarus Verilog 13 (`iverilog`, `vvp`), OpenROAD with the OpenROAD flow scripts and their ihp-sg13g2 platform under `$FLOW_HOME` (`/opt/orfs/flow` when unset), Yosys with its built-in slang front end (run by the flow), gnuplot 6 (`gnuplot-nox`) with the DejaVu fonts for the plots, Tcl 8.6 (`tclsh` with tcllib), GNU make and the sign-off command `signoff`. KLayout's Python module (`$PYTHON_EXE`) is needed only to redraw doc/jh_core.png and for `make area`. `signoff` is the project's sign-off and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. While items stand in `signoff/pending` it ends with `SIGNOFF OPEN`.
+The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3 and netgen, Icarus Verilog 13 (`iverilog`, `vvp`), OpenROAD with the OpenROAD flow scripts and their ihp-sg13g2 platform under `$FLOW_HOME` (`/opt/orfs/flow` when unset), Yosys with its built-in slang front end (run by the flow), gnuplot 6 (`gnuplot-nox`) with the DejaVu fonts for the plots, Tcl 8.6 (`tclsh` with tcllib), GNU make and the sign-off command `signoff`. KLayout's Python module (`$PYTHON_EXE`) is needed only to redraw doc/jh_core.png and for `make area`. `signoff` is the project's sign-off and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. While items stand in `signoff/pending` it ends with `SIGNOFF OPEN`. `make versions` prints the version of each tool and of the kit, and fails on a tool that is missing or gives no version.
 
 The test command is
 
