@@ -13,15 +13,15 @@ vrefn vrefns 0 0.35
 rrefn vrefns vrefn 10
 
 * CLOCK
-vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 68)
+vclk clks 0 pulse(0 {vddd} 5n 0.2n 0.2n 24.8n 50n 44)
 rclk clks clk 50
 
 * TEST CONTROLS
-* SHORT up to hold 32, POS up to hold 50, NEG after; each change lands at a clk fall
+* SHORT up to hold 24, POS up to hold 34, NEG after, each change at a clk fall
 vtm tms 0 {vddd}
-vshort shorts 0 pwl(0 {vddd} 1630n {vddd} 1630.2n 0)
-vpos poss 0 pwl(0 0 1630n 0 1630.2n {vddd} 2530n {vddd} 2530.2n 0)
-vneg negs 0 pwl(0 0 2530n 0 2530.2n {vddd})
+vshort shorts 0 pwl(0 {vddd} 1230n {vddd} 1230.2n 0)
+vpos poss 0 pwl(0 0 1230n 0 1230.2n {vddd} 1730n {vddd} 1730.2n 0)
+vneg negs 0 pwl(0 0 1730n 0 1730.2n {vddd})
 xbtm tm tms vddd 0 sg13g2_buf_1
 xbshort sel_short shorts vddd 0 sg13g2_buf_1
 xbpos sel_pos poss vddd 0 sg13g2_buf_1
@@ -42,19 +42,21 @@ xln outn 0 cap_cmim w=25.8u l=25.8u
 .save v(outp) v(outn)
 
 .control
-tran 1n 3410n uic
+tran 1n 2210n uic
 let held_diff = v(outp) - v(outn)
 
 * RECORDS
-* 16 wake-up samples, then 16 samples in each state, the first sample after a change left out
-let short = vector(16)
-let pos = vector(16)
-let neg = vector(16)
-let common = vector(48)
+* 16 wake-up samples, then 8 samples in each state, the two samples after a change left out.
+* The fit at the known tone needs no more: against 16 samples a state, the first 8 of each
+* record moved the figure by 0.02 dB at most over the four corners.
+let short = vector(8)
+let pos = vector(8)
+let neg = vector(8)
+let common = vector(24)
 let k = 0
-while k < 48
-  let state = floor(k/16)
-  let instant = 52.1e-9 + 50e-9*(16 + 18*state + k - 16*state)
+while k < 24
+  let state = floor(k/8)
+  let instant = 52.1e-9 + 50e-9*(16 + 10*state + k - 8*state)
   meas tran sample find held_diff at=$&instant
   meas tran outp_held find v(outp) at=$&instant
   meas tran outn_held find v(outn) at=$&instant
@@ -63,10 +65,10 @@ while k < 48
     let short[k] = sample
   end
   if state = 1
-    let pos[k - 16] = sample
+    let pos[k - 8] = sample
   end
   if state = 2
-    let neg[k - 32] = sample
+    let neg[k - 16] = sample
   end
   let k = k + 1
 end
@@ -79,7 +81,7 @@ print cm_first_v cm_drift_mv short_level_mv pos_level_mv neg_level_mv
 
 set recorded = $curplot
 setplot new
-compose index start=0 stop=15 step=1
+compose index start=0 stop=7 step=1
 let short = {$recorded}.short
 let pos = {$recorded}.pos
 let neg = {$recorded}.neg

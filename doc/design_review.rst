@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6. The cases M1 to M4 come from the model, the sequencer and the top in test mode, as they were built. The review of the whole built circuit after that added P1 to P13, each with a run on a scratch copy at one corner. P8 to P11 concern the test mode and its bench, and are still open.
+The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6. The cases M1 to M4 come from the model, the sequencer and the top in test mode, as they were built. The review of the whole built circuit after that added P1 to P13, each with a run on a scratch copy at one corner. P8 to P11 concern the test mode and its bench.
 
 .. list-table::
    :header-rows: 1
@@ -195,23 +195,23 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
    * - P8
      - The testmode bench cannot see a top that stays in test mode, and never shows the return to normal operation.
      - serious
-     - Open.
-     - Not covered yet.
+     - The bench times all ten edges of the sequence (TM, SEL_SHORT, SEL_POS and SEL_NEG on and off, TEST_DONE), each within half a period of the clock fall that makes it, and an edge that is not found fails. The clock runs four samples past TEST_DONE, and each of those held samples must follow the input at its own sampling instant within 20 mV before a level figure is printed.
+     - testmode bench at every corner (``edges_on_time``, ``follow_error_mv``), row ``test_sequence``.
    * - P9
      - The datasheet divides the tester's gain by the nominal 500 mV, which reads about -1% at typ, while the bench divides by the span at the pins.
      - serious
-     - Open.
-     - Not covered yet.
+     - The datasheet's procedure takes the span at the VREFP and VREFN pins and the mean of the last four samples of each step, and the bench computes the tester's offset and gain with exactly those samples and that span.
+     - testmode bench (``tester_offset_mv``, ``tester_gain_error_pct``), set beside the step bench at each corner in the README.
    * - P10
      - A rise of TEST_EN in the first clock after RST_N is released starts no sequence, while the datasheet promises a start after any rise.
      - moderate
-     - Open.
-     - Not covered yet.
+     - The policy stays: a request is a rise of TEST_EN after a rising clock edge has sampled it low since the release. The datasheet's procedure and the plan state that rule.
+     - sequencer bench, case (f) (a rise at the release starts nothing) and case (g) (a rise one clock after the release starts a sequence two falls later).
    * - P11
      - The reset test counts an unknown request as none, so a synchroniser without reset passes it.
      - moderate
-     - Open.
-     - Not covered yet.
+     - The reset test drives TEST_EN to known levels from the release on, runs on the routed netlist with the kit's Verilog cells as well as on the RTL, and has a run whose clock stays high through the reset and starts with a falling edge. The RTL still takes an unknown request as none, and the gate-level run sees it.
+     - sequencer bench (``unknown_outputs``, the sum of both runs), and the planted fault ``sequencer_reset_unset_last`` (415 unknown outputs on the routed netlist).
    * - P12
      - The model waits HOLD_DELAY - SAMPLE_DELAY, which turns negative when the fitted HOLD_DELAY is below 0.2 ns.
      - minor
