@@ -372,3 +372,26 @@ The model bench runs benches/noise.sp at the corner's own temperature for the mo
 
 - Cause: pivoting. The same deck converged at every operating point with ``pivrel=0.9``, so the Sparse solver's pivots, not the circuit, set the failure. ``rshunt=1e12``, ``gmin=1e-10``, ``pivtol=1e-18`` and more gmin and source steps did not help, and ``pivrel=0.1`` converged only in the track phase. KLU converges, but the noise analysis refuses it.
 - Fix: the model bench adds ``pivrel=0.9`` to its copy of the noise deck. At -40 C the deck then gives 121.7 uV at slow_cold and 140.5 uV at fast_cold, with its held operating points within 0.12 mV of the transient and at most 1.71 uA in a holder, under the deck's 2 uA bound (scratch runs of the deck with the corner's header).
+
+Test sequence of eight samples a step
+-------------------------------------
+
+The sequencer held each test level for 16 samples, of which the tester averages the last four, so the testmode bench of the whole top ran 52 samples and took 17 to 19 minutes a corner in CI, and a tester spent 2.4 us on the sequence.
+
+- The first two samples of each step, averaged as a pair so that the tone's leakage cancels, already lie within 0.01 mV of the mean of the last four at typ (testmode bench with eight samples a step, extracted core). The selection is set up a whole period before its first track phase, and the level's settling needs no more.
+- Fix: STEP_CYCLES is 8, which leaves four samples for the level to settle after each change and four for the tester's mean, and halves the test time to 1.2 us. The bench prints ``early_error_mv``, the pair of first samples against the mean of the last four, at every corner, so a change that slows the settling shows there.
+
+Checks that the testmode bench could not fail
+----------------------------------------------
+
+An edge of the sequence that never came kept a default time after the end of the run, which passed the checks that ask only for an edge after the last NEG sample, and the clock stopped with the last NEG sample, so a top that stayed in test mode passed.
+
+- Fix: the bench times all nine edges (TM, SEL_SHORT, SEL_POS and SEL_NEG on and off, and TEST_DONE), each must lie within half a period of the clock fall that makes it, and an edge that is not found keeps -1 and fails. The clock runs four more samples after TEST_DONE, and each of them must follow the input tone at its own sampling instant within 20 mV before any level figure is printed. The first version of the new edge list compared the edge direction with ``eq``, which the control language does not take for words, so it timed every edge as a fall, and the next one expected ten edges where the sequence has nine. Both runs printed no level figure, as they should.
+
+Reset test on the routed netlist
+--------------------------------
+
+The reset test counted unknown outputs of the RTL only, where ``if (request)`` takes an unknown request as none, so a synchroniser stage without reset passed it.
+
+- Fix: the test also runs on the routed netlist of the flow with the kit's Verilog cells, it drives TEST_EN to a known level from the release on, and one run keeps CLK high through the reset and starts it with a falling edge, so that the falling-edge steps read the synchroniser before any rising edge has clocked it. With the last stage's reset removed (the planted fault ``sequencer_reset_unset_last``), the routed netlist shows 415 unknown outputs and the RTL none.
+- The kit's flip-flop model makes a flip-flop whose D differs from its reset value unknown when its reset is released with CLK at X, so every run has a known clock level at its release. A real clock pin is at one level or the other.

@@ -195,7 +195,7 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
    * - P8
      - The testmode bench cannot see a top that stays in test mode, and never shows the return to normal operation.
      - serious
-     - The bench times all ten edges of the sequence (TM, SEL_SHORT, SEL_POS and SEL_NEG on and off, TEST_DONE), each within half a period of the clock fall that makes it, and an edge that is not found fails. The clock runs four samples past TEST_DONE, and each of those held samples must follow the input at its own sampling instant within 20 mV before a level figure is printed.
+     - The bench times all nine edges of the sequence (TM, SEL_SHORT, SEL_POS and SEL_NEG on and off, TEST_DONE), each within half a period of the clock fall that makes it, and an edge that is not found fails. The clock runs four samples past TEST_DONE, and each of those held samples must follow the input at its own sampling instant within 20 mV before a level figure is printed.
      - testmode bench at every corner (``edges_on_time``, ``follow_error_mv``), row ``test_sequence``.
    * - P9
      - The datasheet divides the tester's gain by the nominal 500 mV, which reads about -1% at typ, while the bench divides by the span at the pins.

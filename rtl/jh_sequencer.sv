@@ -1,6 +1,6 @@
 // Test sequencer that steps the sample-and-hold through its short, positive and negative test levels.
 module jh_sequencer #(
-    parameter int STEP_CYCLES = 16
+    parameter int STEP_CYCLES = 8
 ) (
     input  logic CLK,
     input  logic RST_N,

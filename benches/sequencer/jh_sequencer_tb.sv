@@ -3,7 +3,7 @@
 module jh_sequencer_tb;
 
     // SETTINGS
-    localparam int  STEP_CYCLES     = 16;
+    localparam int  STEP_CYCLES     = 8;
     localparam int  CYCLE_LIMIT     = 1000;
     localparam int  NEVER           = 1_000_000;   // fall number that no run reaches
     localparam int  PRINT_LIMIT     = 20;
@@ -411,6 +411,28 @@ module jh_sequencer_tb;
         expect_sequence(start, 1'b0, NEVER);
         check_until(start + 3 * STEP_CYCLES + 4);
         check_tester("d");
+
+        // (f) A request is a rise of TEST_EN after a rising CLK edge has sampled it low
+        // since the release of RST_N. A rise in the first clock after the release, before
+        // any rising edge, is therefore no request: the synchroniser left reset high and
+        // never sees TEST_EN low, and no sequence starts.
+        first = checked + 1;
+        plan_reset(first, 2);
+        plan_enable(first + 2, 3);
+        expect_sequence(NEVER, 1'b1, first);
+        check_until(first + 2 + 3 + 8);
+
+        // (g) The same reset with TEST_EN low at the release and raised one clock later,
+        // after one rising edge has sampled it low: the sequence starts two falls later.
+        first = checked + 1;
+        start = first + 3 + 2;
+        plan_reset(first, 2);
+        plan_enable(first + 3, 2);
+        expect_sequence(NEVER, 1'b0, first);
+        check_until(first + 3);
+        expect_sequence(start, 1'b0, NEVER);
+        check_until(start + 3 * STEP_CYCLES + 6);
+        check_tester("g");
 
         report();
     end

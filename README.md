@@ -84,7 +84,7 @@ The output common mode needs 16 clock cycles (0.8 us at 20 MS/s) after power-up 
 
 ## Test sequencer and top
 
-rtl/jh_sequencer.sv synchronises TEST_EN with two flip-flops on the rising clock edge, latches a rising request, and then selects SHORT, POS and NEG for 16 clock periods each, changing its outputs at falling edges only. It then raises TEST_DONE, which stays high until the next request or RST_N. The datasheet gives the tester's procedure. `make sequencer` runs its two Icarus benches: a self-checking bench around the sequencer and the model (levels read as a tester reads them, TEST_EN held high or pulsed, a second request, a request during a sequence, RST_N in the middle of a sequence, and a monitor on the edges and the one-hot selection), and a reset test that counts unknown outputs. `make flow` takes it through the kit's stock OpenROAD flow for ihp-sg13g2 (flow/config.mk, flow/jh_sequencer.sdc) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and `make netlist` writes the routed netlist as kit cell instances in the pin order of the kit's SPICE netlist, which jiahold simulates.
+rtl/jh_sequencer.sv synchronises TEST_EN with two flip-flops on the rising clock edge, latches a rising request, and then selects SHORT, POS and NEG for 8 clock periods each (STEP_CYCLES), changing its outputs at falling edges only. It then raises TEST_DONE, which stays high until the next request or RST_N. A request is a rise of TEST_EN after a rising clock edge has sampled it low since RST_N was released, and the datasheet gives the tester's procedure with that rule. Eight samples a step leave four for the level to settle after each change and four for the tester's mean (design notes, Test sequence of eight samples a step). `make sequencer` runs its Icarus benches: a self-checking bench around the sequencer and the model (levels read as a tester reads them, TEST_EN held high or pulsed, a second request, a request during a sequence, RST_N in the middle of a sequence, a rise at the release of RST_N that must start nothing and one a clock later that must start a sequence, and a monitor on the edges and the one-hot selection), and a reset test that counts unknown outputs of the RTL and of the routed netlist with the kit's Verilog cells. `make flow` takes it through the kit's stock OpenROAD flow for ihp-sg13g2 (flow/config.mk, flow/jh_sequencer.sdc) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and `make netlist` writes the routed netlist as kit cell instances in the pin order of the kit's SPICE netlist, which jiahold simulates.
 
 | Figure | Limit | Result |
 |---|---|---|

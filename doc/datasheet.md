@@ -92,7 +92,7 @@ Project rows of our own, in the same run:
 
 ![Drawn sampling core](jh_core.png)
 
-The first three are drawn by `make plots`, with the bin levels from scripts/spectrum.tcl and the gnuplot scripts in scripts/plots, and each names its run in its caption. The images here are from the CI run of commit 8aba081 and were drawn before the plots moved to gnuplot. The step response is the hold of the full-scale sample in the model bench's fit deck, which is the whole SHA with the extracted core. The layout is drawn by scripts/core_png.py from build/layout/jh_core.gds.
+The first three are drawn by `make plots`, with the bin levels from scripts/spectrum.tcl and the gnuplot scripts in scripts/plots, and each names its run in its caption. The step response is the hold of the full-scale sample in the model bench's fit deck, which is the whole SHA with the extracted core. The layout is drawn by scripts/core_png.py from build/layout/jh_core.gds.
 
 ## Operation
 
@@ -105,38 +105,40 @@ The switched-capacitor common-mode feedback starts about 0.15 V from its settled
 The tester drives RST_N, TEST_EN and CLK, and reads OUTP - OUTN as it would in normal operation.
 
 1. Release RST_N with TEST_EN low, and run CLK at 20 MHz.
-2. Raise TEST_EN. It may stay high or fall again after a few clocks, because the sequencer latches the request. It is synchronised by two flip-flops on the rising edge of CLK, and the sequence starts at the falling edge that follows the second of them, two or three falling edges after the rise.
-3. The sequencer then selects SHORT, POS and NEG for 16 clock periods each, changing the selection at falling edges of CLK. A track phase uses the selection present at its rising edge, so each level is held from the hold phase that starts one period after the change, for 16 samples.
-4. TEST_DONE rises at the falling edge of CLK that ends the NEG step, 48 clock periods after the sequence starts, and the sample-and-hold returns to normal operation. TEST_DONE stays high until the next request or RST_N.
+2. Keep TEST_EN low over at least one rising edge of CLK after the release, then raise it. TEST_EN may stay high or fall again after a few clocks, because the sequencer latches the request. It is synchronised by two flip-flops on the rising edge of CLK, and the sequence starts at the falling edge that follows the second of them, two or three falling edges after the rise.
+3. The sequencer then selects SHORT, POS and NEG for 8 clock periods each, changing the selection at falling edges of CLK. A track phase uses the selection present at its rising edge, so each level is held from the hold phase that starts one period after the change, for 8 samples.
+4. TEST_DONE rises at the falling edge of CLK that ends the NEG step, 24 clock periods after the sequence starts, and the sample-and-hold returns to normal operation from the next sample on. TEST_DONE stays high until the next request or RST_N.
 
-A rise of TEST_EN while the sequence runs is ignored. TEST_EN held high through RST_N is not a request, because the synchroniser is reset to the high level, so a new sequence needs TEST_EN low for at least two clocks and then high again.
+A request is a rise of TEST_EN after a rising edge of CLK has sampled it low since RST_N was released. The synchroniser is reset to the high level, so TEST_EN held high through RST_N, high when CLK starts, or raised before the first rising edge of CLK after the release, starts no sequence. A rise while the sequence runs is ignored.
 
-The divider places the three levels at 0 V, +250 mV and -250 mV differential, from VREFP = 0.85 V and VREFN = 0.35 V. From the held levels V_SHORT, V_POS and V_NEG of the last sample of each step:
+The divider places the three levels at 0 V, +250 mV and -250 mV differential when VREFP and VREFN are exactly 0.85 V and 0.35 V at the pins. It draws 0.25 mA from the references, so any source impedance lowers the span, and the tester must measure it at the pins. With V_SHORT, V_POS and V_NEG the means of the last four held samples of each step, and V_REF = V(VREFP) - V(VREFN) measured at the pins during the sequence:
 
 - offset = V_SHORT
-- gain = (V_POS - V_NEG) / (VREFP - VREFN), with VREFP - VREFN = 500 mV
+- gain = (V_POS - V_NEG) / V_REF
 - gain error = gain - 1
 
-The mean of the last four samples of each step removes most of any tone that is still on the input pads, because the leakage from the pads turns by nearly half a period each sample.
+The mean of four samples also removes most of any tone that is still on the input pads, because the leakage from the pads turns by nearly half a period each sample. Eight samples a step leave the first four for the level to settle after each change; the held level is within STEP_SETTLE of its mean from the second sample on (testmode bench, see Performance), and the sequence takes 1.2 us of test time.
 
 ## Model
 
 model/jh_sha_model.sv is a real-number SystemVerilog model of the held differential output, for converter testbenches. It has the analog ports of jh_sha as `real` ports (inp, inn, vcm, vrefp, vrefn in, outp and outn out) and its logic controls (clk, tm, sel_short, sel_pos, sel_neg). Its equations are:
 
-- Sampling at the falling edge of clk plus SAMPLE_DELAY: u = vin - (TRACK_TAU + TRACK_TAU_1 vin + TRACK_TAU_2 vin^2) dvin/dt, where vin = inp - inn. In test mode u is 0, +(vrefp - vrefn)/2 or -(vrefp - vrefn)/2.
-- Held level: y = OFFSET + GAIN u + NONLINEAR_2 u^2 + NONLINEAR_3 u^3 + NONLINEAR_4 u^4 + NONLINEAR_5 u^5, plus a Gaussian sample of NOISE_RMS when it is not zero.
+- Sampling at the falling edge of clk plus SAMPLE_DELAY: u is vin = inp - inn taken on to that instant along its last slope s. In test mode u is 0, +(vrefp - vrefn)/2 or -(vrefp - vrefn)/2, and s is 0.
+- Held level: y = OFFSET + GAIN u + NONLINEAR_2 u^2 + NONLINEAR_3 u^3 + NONLINEAR_4 u^4 + NONLINEAR_5 u^5 + PREVIOUS_1 u1 + PREVIOUS_2 u2 + STEP_3 (u - u1)^3 + SLOPE_1 s + SLOPE_LEVEL_2 s u^2 + SLOPE_3 s^3 + START_SLOPE s v0 (v0 - u1), where u1 and u2 are the two samples before, and v0 is vin at the rising edge of clk that started the track phase. A Gaussian sample of NOISE_RMS is added when it is not zero.
 - Hold phase: from HOLD_DELAY after the falling edge, the output slews at SLEW_RATE toward y until SLEW_RATE x SETTLE_TAU is left, then settles exponentially with SETTLE_TAU. It is updated every UPDATE_STEP.
 - Track phase: the differential output is zero, and outp and outn sit at vcm.
 
-The model bench (`signoff sim signoff/jiahold.toml model --corner CORNER`) fits every parameter at a corner and writes them to model_parameters.svh in its run folder, as `localparam real` lines that a testbench can include and pass to the model. A testbench must update inp and inn in steps no longer than about 100 ps, because the model takes the input slope from the last two input values, and it should read the output a few picoseconds after the instant of interest, because the output moves in events.
+The model bench (`signoff sim signoff/jiahold.toml model --corner CORNER`) fits every parameter at a corner and writes them to model_parameters.svh in its run folder, as `localparam real` lines that a testbench can include and pass to the model. The held-value terms come from 52 samples of the whole SHA at pseudo-random levels and input slopes (benches/model/held_fit.sp), the hold phase from four full-scale holds of the same run, and NOISE_RMS from a .noise estimate of the SHA at the corner and its temperature. A testbench must update inp and inn in steps no longer than about 100 ps, because the model takes the input slope from the last two input values, and it should read the output a few picoseconds after the instant of interest, because the output moves in events.
 
 ```systemverilog
 `include "model_parameters.svh"
 jh_sha_model #(
-    .TRACK_TAU(TRACK_TAU), .TRACK_TAU_1(TRACK_TAU_1), .TRACK_TAU_2(TRACK_TAU_2),
     .OFFSET(OFFSET), .GAIN(GAIN), .NONLINEAR_2(NONLINEAR_2), .NONLINEAR_3(NONLINEAR_3),
-    .NONLINEAR_4(NONLINEAR_4), .NONLINEAR_5(NONLINEAR_5), .HOLD_DELAY(HOLD_DELAY),
-    .SETTLE_TAU(SETTLE_TAU), .SLEW_RATE(SLEW_RATE), .NOISE_RMS(NOISE_RMS), .NOISE_SEED(1)
+    .NONLINEAR_4(NONLINEAR_4), .NONLINEAR_5(NONLINEAR_5),
+    .PREVIOUS_1(PREVIOUS_1), .PREVIOUS_2(PREVIOUS_2), .STEP_3(STEP_3),
+    .SLOPE_1(SLOPE_1), .SLOPE_LEVEL_2(SLOPE_LEVEL_2), .SLOPE_3(SLOPE_3), .START_SLOPE(START_SLOPE),
+    .HOLD_DELAY(HOLD_DELAY), .SETTLE_TAU(SETTLE_TAU), .SLEW_RATE(SLEW_RATE),
+    .NOISE_RMS(NOISE_RMS), .NOISE_SEED(1)
 ) sha (
     .inp(inp), .inn(inn), .vcm(0.6), .vrefp(0.85), .vrefn(0.35), .clk(clk),
     .tm(tm), .sel_short(sel_short), .sel_pos(sel_pos), .sel_neg(sel_neg),
@@ -151,9 +153,9 @@ benches/model/jh_sha_model_tb.sv is such a testbench. The model is compiled with
 | Part | Area | Source |
 |---|---|---|
 | Sampling core jh_core (two S1 switches, 2 x 16 Cs units, dummy ring) | 148.8 um x 142.3 um, 21,183 um2 | drawn layout (layout/jh_core.tcl) |
-| Rest of the SHA | 38,844 um2 | estimate: twice its 19,422 um2 of device area |
-| SHA jh_sha | 60,027 um2 | estimate: core plus the rest |
+| Rest of the SHA | 42,650 um2 | estimate: twice its 21,325 um2 of device area |
+| SHA jh_sha | 63,832 um2 | estimate: core plus the rest |
 | Sequencer | 120 um x 120 um, 14,400 um2 | placed and routed die of the OpenROAD flow (65 cells on 7,025 um2 of core) |
-| Top jiahold | 74,427 um2 | estimate |
+| Top jiahold | 78,232 um2 | estimate |
 
-The estimate comes from `make area` (scripts/area_estimate.tcl), which sums the gate and diffusion area of every transistor and the drawn area of every cap_cmim and rsil in the flat netlist of the top, and doubles what lies outside the core for spacing, wells and wiring. The factor of two is an assumption. The drawn core is 5.6 times its own 3,757 um2 of devices, because of its dummy ring, isolated p-wells and shields, so the blocks that are not drawn yet can come out larger. Capacitors are 80% of the device area outside the core (the 4 pF Miller and 2.7 pF load capacitors of each side, and the 3.75 pF VCMI capacitor).
+The estimate comes from `make area` (scripts/area_estimate.tcl), which sums the gate and diffusion area of every transistor and the drawn area of every cap_cmim and rsil in the flat netlist of the top, and doubles what lies outside the core for spacing, wells and wiring. The factor of two is an assumption. The drawn core is 5.6 times its own 3,757 um2 of devices, because of its dummy ring, isolated p-wells and shields, so the blocks that are not drawn yet can come out larger. Capacitors are 80% of the device area outside the core (the 4 pF Miller and 2.7 pF load capacitors of each side, the 3.75 pF VCMI capacitor and the 2 pF capacitor of the CMFB reference).
