@@ -372,6 +372,9 @@ The model bench runs benches/noise.sp at the corner's own temperature for the mo
 
 - Cause: pivoting. The same deck converged at every operating point with ``pivrel=0.9``, so the Sparse solver's pivots, not the circuit, set the failure. ``rshunt=1e12``, ``gmin=1e-10``, ``pivtol=1e-18`` and more gmin and source steps did not help, and ``pivrel=0.1`` converged only in the track phase. KLU converges, but the noise analysis refuses it.
 - Fix: the model bench adds ``pivrel=0.9`` to its copy of the noise deck. At -40 C the deck then gives 121.7 uV at slow_cold and 140.5 uV at fast_cold, with its held operating points within 0.12 mV of the transient and at most 1.71 uA in a holder, under the deck's 2 uA bound (scratch runs of the deck with the corner's header).
+- The fix did not last. After jh_ota was split into four cells, which changes the order of the matrix, the CI run of commit dee77db failed the same operating points at fast_cold with ``pivrel=0.9``, and the model bench ran out of its 60 minutes there. ``pivrel=0.5`` and ``0.99`` failed as well.
+- Cause, as far as we can tell: the deck pinned X and left the outputs of both amplifier stages free, so at DC the amplifier is open loop and the free nodes sit a gain of a thousand away from the pins. The solver's pivoting only decided whether Newton found that point.
+- Fix: the outputs of both stages, the top plates, VCMI and vbl are pinned as well, through the same inductor holders, which are open at every frequency of the noise analysis. The figures are printed when no holder carries more than 2 uA, which now also says that the free circuit would sit where the transient is. The fast_cold copy of the model bench's deck then converged by gmin stepping in 2.8 minutes, with 0.013 uA in the worst holder and 140.3 uV of noise (140.5 uV before the split), and the noise bench at typ and 125 C gave 170.710 uV, the CI run's 170.710 uV (scratch runs of the new deck with each run's own header).
 
 Test sequence of eight samples a step
 -------------------------------------
@@ -395,3 +398,12 @@ The reset test counted unknown outputs of the RTL only, where ``if (request)`` t
 
 - Fix: the test also runs on the routed netlist of the flow with the kit's Verilog cells, it drives TEST_EN to a known level from the release on, and one run keeps CLK high through the reset and starts it with a falling edge, so that the falling-edge steps read the synchroniser before any rising edge has clocked it. With the last stage's reset removed (the planted fault ``sequencer_reset_unset_last``), the routed netlist shows 415 unknown outputs and the RTL none.
 - The kit's flip-flop model makes a flip-flop whose D differs from its reset value unknown when its reset is released with CLK at X, so every run has a known clock level at its release. A real clock pin is at one level or the other.
+
+Shorter wake-up in the benches
+------------------------------
+
+Every transient bench spends 12 to 16 samples after power-up while the CMFB settles, and we tried to start the benches nearer their settled state.
+
+- A bench-side switch that held the CMFB control node at vbl for the first 105 ns made the start worse at slow_hot: the output common mode was 378 mV off at the second sample against 23 mV from the natural start. vbl itself was still 0.51 V of its settled 0.544 V at that time, and the servo needs three to four samples to settle after power-up (scratch decks at slow_hot with zero input, extracted core). An initial condition on the CMFB capacitors needs that settled vbl, which differs by 0.1 V between corners, so it would have to come from a run of the bench at its own corner, and such a run costs about as many samples as it saves.
+- The step deck with 6 wake-up samples in place of 12 moved the offset of mismatch sample 2 at typ from 3.2344 to 3.2403 mV and its settling error from 0.0116 to 0.0128 mV, more than the last digits that we print (``signoff sim signoff/jiahold.toml offset --samples 2`` on both decks). The step deck keeps its 12 samples, and the SFDR record its 16, because its common-mode drift row would see the shorter wake-up.
+- The feedthrough fit needed fewer samples rather than a shorter wake-up: its records went from 16 to 8 samples a selection, which moved the figure by at most 0.02 dB at every corner when the records of the CI run of commit cffae07 were cut to their first 8 samples, and by 0.007 dB at slow_hot in a run of the new deck.
