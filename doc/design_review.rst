@@ -21,7 +21,7 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - In hold, X and the CMFB node touch only capacitors and gates, so a plain operating point puts them where leakage balances and the loop and noise rows measure another circuit.
      - serious
      - The loop and noise benches run the switched circuit to steady state first, then hold X, the CMFB node and the bootstrapped gates at the transient's values through inductors (noiseless DC paths) for the operating point.
-     - loop bench, which prints the held operating point beside the transient's values, with the project row ``loop_operating_point`` at 10 mV. The noise bench prints ``op_error_mv`` and ``hold_current_ua`` and gives no noise figure beyond 10 mV or 2 uA.
+     - loop bench, which prints the held operating point beside the transient's values, with the project row ``loop_operating_point`` at 10 mV. The noise bench pins the amplifier's outputs, the top plates, VCMI and vbl as well, prints ``hold_current_ua``, the largest current that any holder must supply, and gives no noise figure beyond 2 uA (design notes, Noise deck at -40 C).
    * - DR3
      - With no differential feedback during track, the first stage rails on its own offset and the recovery costs about 10 ns of the hold phase at slow_hot.
      - serious
