@@ -1,4 +1,5 @@
 * jiahold bias start-up
+.include cells/jh_ota.spice
 .param vdd=1.2
 
 * SUPPLIES

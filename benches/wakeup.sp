@@ -48,14 +48,14 @@ while k < 28
 end
 
 * SETTLED LEVEL
-* The mean of the last four holds is the settled level, once they span less than 10 uV.
-* The wake-up count is the number of samples after which every held common mode stays
-* within 0.05 mV of it.
+* The mean of the last four holds is the settled level, once they span less than 25 uV, half
+* the band below. They wander by about 10 uV at reltol 1e-3 once settled. The wake-up count
+* is the number of samples after which every held common mode stays within 0.05 mV of it.
 let settled = mean(common[24,27])
 let tail_span_mv = (vecmax(common[24,27]) - vecmin(common[24,27]))*1000
 let start_error_mv = (common[2] - settled)*1000
 print settled tail_span_mv start_error_mv
-if tail_span_mv lt 0.01
+if tail_span_mv lt 0.025
   let wake_samples = 0
   let k = 0
   while k < 24
