@@ -96,8 +96,8 @@ distortion:
 # make plots RUN="CI run of commit 1234abc". The SFDR spectrum is drawn at its worst corner.
 RUN ?= the last signoff run of the working tree
 SPEC_RUNS := build/signoff/jiahold/spec
-SFDR_CORNER ?= slow_cold
-MODEL_CORNER ?= slow_cold
+SFDR_CORNER ?= typ
+MODEL_CORNER ?= fast_cold
 STEP_CORNER ?= typ
 PLOT_DIR ?= doc
 BINS := build/plots

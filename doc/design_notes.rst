@@ -259,6 +259,7 @@ What the model lacked was a hold phase that starts from the previous sample's re
 - On the old circuit at slow_cold this fit left 5.4 uV rms and read 4.1 dB from the transistors (against 17.9 dB before). The term in the slope times the track-start level and step brought the residue from 7 to 4 uV there. On the repaired circuit the scratch runs read 1.26 dB at typ, 2.78 dB at slow_hot and 0.48 dB at slow_cold, with residues of 3.0 to 4.6 uV (single runs of the model bench, ``signoff sim``).
 - The model's noise now comes from the model bench's own run of benches/noise.sp at its corner and temperature (147 uV at typ and 27 C), in place of the noise bench's 187 uV typed in.
 - At fast_cold the same bench read 105.79 dB on the transistors and 108.96 dB on the model, 3.17 dB apart, with the third harmonic the largest spur in both. That harmonic is 2.3 uV, below the 3.1 uV rms that the fit leaves on its held samples, and the fit deck's 0.25 ns step alone adds about 3 uV rms against 0.1 ns. A 0.1 ns step would make the fit deck about 2.5 times longer than the record, which sets the bench's time. This is the third recorded attempt, and the model_sfdr row stays in signoff/pending with these figures. At slow_hot, 2.78 dB, the model's third harmonic is 12.7 uV against the transistors' 9.2 uV.
+- In the CI run of commit b378776, after jh_ota was split into four cells, the bench read 1.26 dB at typ, 2.78 dB at slow_hot, 2.55 dB at slow_cold and 3.68 dB at fast_cold. The transistor records at typ and slow_hot are the same within 0.01 dB as in the single runs above, while those at slow_cold and fast_cold moved from 98.57 to 96.49 dB and from 105.79 to 105.28 dB. The circuit is electrically the same, and we have not traced why only the two cold corners moved. The model_sfdr row stays in signoff/pending with the CI figure.
 
 CI time with the model and the top
 ----------------------------------
@@ -267,6 +268,16 @@ With the model bench and the testmode bench added, `.ci/run` took 54 min 12 s on
 
 - Cause: the two benches add about 150 minutes of run time to the 220 of the others. The model bench's transistor record runs at ``reltol=3e-4`` (about 1.7 times the sfdr bench's time, Tolerances of the model bench's transistor record) with its fit decks beside it, 20 min a corner. The testmode bench simulates the whole top with the sequencer's 65 cells for 52 clock periods, 17 to 19 min a corner. signoff starts runs in the order of the locked rows, so both start after the 30 offset samples.
 - Not repaired: the 30 min aim is missed. By our estimate, not run, trimming the benches that already pass (the wake-up of the step deck, the records of the feedthrough deck, the samples of the stress deck) would save about half an hour of run time, four minutes on 8 cores, and the model record cannot go back to the configuration's tolerances without losing its figure above 95 dB.
+
+CI time after the repairs
+-------------------------
+
+The CI run of commit dee77db took 99 min 42 s on 8 cores, with 565 CPU-minutes, and the spec check alone 88 min. Against commit 52c13f9 (50 min 21 s, 341 CPU-minutes), the memory, slope and wake-up benches, the two more held levels and the two inner loops of the loop bench, the stress bench's 23 switches and the model bench's fit deck and own noise run added run time, and the testmode bench and the feedthrough records lost some.
+
+- The 30 minutes that the specification aims at need less than about 200 CPU-minutes on 8 cores. The model bench alone takes about 160 (a transistor record and a fit deck at ``reltol=3e-4``, each about 20 minutes on one core, and its noise run, at four corners), and the 30 mismatch samples of the step deck about 100. Neither can shrink without losing its figure: the record's SFDR moves by 4 to 8 dB at the configuration's tolerance, the fit deck's 52 samples already carry the 13 terms of the held value, and the step deck's wake-up cannot be cut (Shorter wake-up in the benches).
+- What we cut: the testmode bench runs 32 samples in place of 52 (Test sequence of eight samples a step), and the feedthrough bench 44 in place of 68 (Shorter wake-up in the benches).
+- signoff starts the runs in the order of the locked rows, so the model bench, whose row comes late, starts after about 35 minutes and sets the end of the spec check. Its 60 minutes are its own setting, and a loaded machine needs them.
+- With the repairs of the noise deck and the start-up bench, the CI run of commit b378776 took 79 min 20 s, with 541 CPU-minutes, the spec check 68 min 38 s and the faults 7 min 51 s. The CI time stays over the aim, and the README gives each bench's run time from that run.
 
 Memory of the previous sample
 -----------------------------

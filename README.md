@@ -26,38 +26,45 @@ Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI r
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 84.0 dB (86.2 dB at slow_hot, 96.0 dB at typ, 108.3 dB at fast_cold) | slow_cold |
-| Settling error 22 ns into hold, 1.0 V step | at most 0.5 mV | 0.048 mV | slow_hot |
-| Noise at 125 C, an estimate from .noise | at most 200 uV rms | 187.0 uV (172.1 uV at typ) | fast_cold |
-| Differential loop phase margin | at least 60 deg | 71.0 deg | fast_cold |
-| CMFB loop phase margin | at least 45 deg | 97.5 deg | fast_cold |
-| Offset, 30 mismatch samples | at most 6 mV | 3.38 mV | typ, sample 8 |
-| Power at 1.2 V, 20 MS/s | at most 8.5 mW | 5.76 mW | typ |
+| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 90.7 dB (92.1 dB at slow_cold, 94.6 dB at slow_hot, 108.9 dB at fast_cold) | typ |
+| Settling error 22 ns into hold, 1.0 V step | at most 0.5 mV | 0.016 mV | slow_hot |
+| Noise at 125 C, an estimate from .noise | at most 200 uV rms | 185.7 uV (170.7 uV at typ) | fast_cold |
+| Differential loop phase margin, worst of 0 and +-0.5 V held output | at least 60 deg | 73.3 deg | fast_cold |
+| CMFB loop phase margin | at least 45 deg | 95.8 deg | fast_cold |
+| Offset, 30 mismatch samples | at most 6 mV | 3.96 mV | typ, sample 23 |
+| Power at 1.2 V, 20 MS/s | at most 8.5 mW | 6.14 mW | typ |
 | Test-mode feedthrough, worst of SHORT, POS, NEG | at most -60 dBc | -64.6 dBc | slow_hot |
-| Gain error at typ | at most 0.5 % | 0.039 % | typ |
-| Gain error at every corner | at most 1 % | 0.100 % | slow_hot |
+| Gain error at typ | at most 0.5 % | 0.040 % | typ |
+| Gain error at every corner | at most 1 % | 0.081 % | slow_hot |
 | Bias start-up after a 1 us supply ramp | at most 2 us | 0.891 us | slow_cold |
-| Test levels through the sequencer, worst of SHORT, +250 mV, -250 mV | at most 12 mV | 3.73 mV | fast_cold |
-| Model SFDR against the transistors | at most 3 dB | 17.87 dB, met at typ only (0.33 dB) | slow_cold, pending |
-| Model SNDR, 4096 points (stretch) | at least 59 dB | 64.51 dB | slow_hot |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ns | 14.264 ns, 0.124 ns | OpenROAD flow |
+| Test levels through the sequencer, worst of SHORT, +250 mV, -250 mV | at most 12 mV | 4.16 mV | fast_cold |
+| Model SFDR against the transistors | at most 3 dB | 3.68 dB, met at the other three corners | fast_cold, pending |
+| Model SNDR, 4096 points (stretch) | at least 59 dB | 65.83 dB | slow_hot |
+| Sequencer bench failures, unknown outputs after reset (RTL and routed netlist) | 0, 0 | 0, 0 | Icarus |
+| Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ns | 14.256 ns, 0.124 ns | OpenROAD flow |
 | Route violations | 0 | 0 | OpenROAD flow |
 
 Rows of our own, outside the specification:
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| Settling error over 30 mismatch samples | at most 0.5 mV | 0.014 mV | typ, sample 25 |
-| Worst Vgs, Vgd, Vds of the boosted devices of S1 and S3 | at most 1.5 V | 1.376, 1.384, 1.351 V | fast_cold |
-| Worst Vgb of the same devices | at most 1.6 V | 1.376 V | fast_cold |
-| Output common-mode spread over the SFDR record | at most 1 mV | 0.75 mV | fast_cold |
-| Held operating point of the loop bench against the transient | at most 10 mV | 0.003 mV | slow_hot |
+| Settling error over 30 mismatch samples | at most 0.5 mV | 0.022 mV | typ, sample 8 |
+| Worst Vgs, Vgd, Vds of every bootstrapped device (23 switches, every test selection) | at most 1.5 V | 1.447, 1.426, 1.423 V | fast_cold |
+| Worst Vgb of the same devices | at most 1.6 V | 1.447 V | fast_cold |
+| Output common-mode spread over the SFDR record | at most 1 mV | 0.78 mV | fast_cold |
+| Wake-up, samples from power-up to 0.05 mV of the settled output common mode | at most 20 | 17 | fast_cold |
+| First-stage common-mode loop phase margin | at least 45 deg | 54.8 deg | fast_cold |
+| Phase margin of the servo of the CMFB reference | at least 45 deg | 64.0 deg | fast_cold |
+| Output common mode against VCM | at most 10 mV | 1.37 mV | slow_hot |
+| Held operating point of the loop bench against the transient | at most 10 mV | 0.137 mV | slow_cold |
+| End-of-track residue after a full-scale sample | at most 0.1 mV | 0.061 mV | slow_hot |
+| Memory of the previous full-scale sample at 22 ns | at most 20 uV | 15.7 uV | slow_cold |
+| Cubic part of the held error at input slopes of +-S and +-S/2 | at most 10 uV | 1.22 uV | slow_hot |
 | S1 on-resistance over 0.35 V to 0.85 V (signoff/jiahold_core.toml, core alone) | at most 40 ohm | 35.1 ohm | slow_hot |
 
-The noise row is met at every process corner at 125 C, with 172.1 uV at typ, 161.7 uV at slow_hot and 187.0 uV at fast_cold. Its sampled part is 86 to 99 uV and its hold-phase part 137 to 159 uV. Against the schematic core, the drawn core moved SFDR at slow_hot from 85.5 to 86.2 dB and feedthrough from -75.8 to -64.6 dBc, because the drawn wiring couples inp to ap by 11.9 fF. The SFDR figures above 95 dB lie near the simulator's numerical floor and move by several dB between runs with other tolerances. Only the model row and the lvs item of the drawn core (below) stand in `signoff/pending`.
+The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR at typ, 90.7 dB, is the simulator's at reltol 1e-3: the same record at 3e-4 reads 105.2 dB in the model bench, whose largest spur is then the third harmonic (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The SFDR figures above 95 dB lie near the simulator's numerical floor and move by several dB between runs with other tolerances. Only the model row and the lvs item of the drawn core (below) stand in `signoff/pending`.
 
-The output common mode needs 16 clock cycles (0.8 us at 20 MS/s) after power-up to settle within 0.05 mV. The CMFB error falls by 0.54 to 0.57 each cycle from a start about 0.15 V off.
+The output common mode needs 17 samples (0.85 us at 20 MS/s) after power-up at fast_cold to settle within 0.05 mV, from a start 85 mV off two samples after power-up (wakeup bench, zero input).
 
 ## Drawn core
 
@@ -72,7 +79,10 @@ The output common mode needs 16 clock cycles (0.8 us at 20 MS/s) after power-up 
 | jh_bootcore | cells/jh_bootcore.spice | constant-Vgs NMOS switch in an isolated p-well, with the bottom-plate followers on their own pins |
 | jh_bootsw | cells/jh_bootsw.spice | jh_bootcore with its followers on its own terminals, for every switch but S2 and the two CMFB switches onto the control node, whose followers sit on VCMI and vbl |
 | jh_core | cells/jh_core.spice, layout/jh_core.tcl | two input switches S1 and the two 16-unit Cs arrays, drawn |
-| jh_ota | cells/jh_ota.spice | folded-cascode first stage, common-source second stage with 2.7 pF at each output, 4 pF Miller capacitor with rsil nulling resistor, and the CMFB reference vbl from a copy of one output branch whose drain a servo holds at VCM |
+| jh_ota | cells/jh_ota.spice | the amplifier as a level of the four cells below, whose two inner loops close between them |
+| jh_ota_amp | cells/jh_ota_amp.spice | folded-cascode first stage, common-source second stage with 2.7 pF at each output, 4 pF Miller capacitor with rsil nulling resistor |
+| jh_ota_cmdet | cells/jh_ota_cmdet.spice | first-stage common-mode detector that sets the fold sinks |
+| jh_ota_replica, jh_ota_servo | cells/jh_ota_replica.spice, cells/jh_ota_servo.spice | the CMFB reference vbl: a copy of one output branch at 2/15 of its current, whose drain the servo holds at VCM |
 | jh_cmfb | cells/jh_cmfb.spice | switched-capacitor common-mode feedback |
 | jh_bias | cells/jh_bias.spice | constant-gm bias with start-up, cascode biases and VCMI |
 | jh_testin | cells/jh_testin.spice | four 500 ohm rsil segments and six bootstrapped tap switches |
@@ -89,38 +99,40 @@ rtl/jh_sequencer.sv synchronises TEST_EN with two flip-flops on the rising clock
 | Figure | Limit | Result |
 |---|---|---|
 | Sequencer bench failures | 0 | 0 |
-| Unknown outputs after reset | 0 | 0 |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 14.264 ns |
+| Unknown outputs after reset, RTL and routed netlist | 0 | 0 and 0 |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 14.256 ns |
 | Worst hold slack | at least 0 ns | 0.124 ns |
 | Route violations | 0 | 0 |
 
-The testmode bench runs the whole jiahold top, with the sequencer's 65 cells at transistor level, through the tester's sequence (RST_N released, TEST_EN raised, a full-scale tone on the pads), and reads the mean of the last four held samples of each step 22 ns into hold. It prints the level error only when TEST_DONE rose within half a period of its expected edge and every read sample saw its own selection alone. The tester's offset and gain below are computed as the datasheet says, with the reference span measured at the pins (about 495 mV, because the divider's 0.25 mA crosses the bench's 10 ohm reference sources), and set beside the step bench's figures at the same corner:
+The planted fault sequencer_reset_unset_last (the reset of the synchroniser's last stage removed, rebuilt through the flow) gives 415 unknown outputs on the routed netlist and none on the RTL, and sequencer_skip_neg (the NEG step skipped) fails the self-checking bench.
 
-| Corner | Level error (limit 12 mV) | Tester's offset | Step bench offset | Tester's gain error | Step bench gain error (magnitude) |
-|---|---|---|---|---|---|
-| typ | 2.63 mV | 0.007 mV | 0.010 mV | -0.056 % | 0.039 % |
-| slow_hot | 1.95 mV | 0.014 mV | 0.017 mV | -0.103 % | 0.100 % |
-| slow_cold | 2.89 mV | 0.020 mV | 0.024 mV | -0.050 % | 0.038 % |
-| fast_cold | 3.73 mV | 0.0005 mV | 0.003 mV | -0.048 % | 0.025 % |
+The testmode bench runs the whole jiahold top, with the sequencer's 57 cells at transistor level, through the tester's sequence (RST_N released, TEST_EN raised, a full-scale tone on the pads) and four samples of normal operation after it. It reads the mean of the last four held samples of each step 22 ns into hold. It prints the level error only when all nine edges of the sequence (TM, SEL_SHORT, SEL_POS and SEL_NEG on and off, TEST_DONE) lie within half a period of their clock falls and the four samples after TEST_DONE follow the input at their own sampling instants within 20 mV (worst 3.6 mV, fast_cold). The tester's offset and gain below are computed as the datasheet's procedure says, from the same samples and with the reference span measured at the pins (about 495 mV, because the divider's 0.25 mA crosses the bench's 10 ohm reference sources), and set beside the step bench's figures at the same corner:
 
-Against the nominal levels of 0 and +-250 mV, the level error is mostly the references' drop of about 5 mV over the span. Against the pin span, the tester's gain error agrees in magnitude with the step bench's within 0.023 percentage points at every corner, and the two offsets agree within 0.004 mV. The two read the gain at different levels (+-0.25 V against +-0.5 V), and the tester with the tone still on the pads.
+| Corner | Level error (limit 12 mV) | Tester's offset | Step bench offset | Tester's gain error | Step bench gain error (magnitude) | First two samples against the last four |
+|---|---|---|---|---|---|---|
+| typ | 2.99 mV | 0.359 mV | 0.366 mV | -0.056 % | 0.040 % | 0.007 mV |
+| slow_hot | 2.21 mV | 0.299 mV | 0.305 mV | -0.091 % | 0.081 % | 0.010 mV |
+| slow_cold | 3.17 mV | 0.295 mV | 0.300 mV | -0.049 % | 0.043 % | 0.017 mV |
+| fast_cold | 4.16 mV | 0.428 mV | 0.433 mV | -0.048 % | 0.026 % | 0.011 mV |
+
+Against the nominal levels of 0 and +-250 mV, the level error is mostly the references' drop of about 5 mV over the span. Against the pin span, the tester's gain error agrees in magnitude with the step bench's within 0.022 percentage points at every corner, and the two offsets agree within 0.007 mV. The two read the gain at different levels (+-0.25 V against +-0.5 V), and the tester with the tone still on the pads.
 
 ## Model
 
-model/jh_sha_model.sv holds, in its equations, the mechanisms that set the transistor figures: the sampling switch's tracking time constant and its change with the input, a fifth-order static transfer of the hold path (gain error, offset and the odd and even terms), the slew rate, the closed-loop time constant and the start of the output's move in hold, and seeded Gaussian noise. The model bench (scripts/model_bench.tcl, a command bench) fits them at each corner from block simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: 21 held DC levels of the whole SHA and the hold waveforms of the full-scale ones (benches/model/hold_fit.sp), and the tracking error of jh_core against the tone (benches/model/switch_fit.sp). It runs its own transistor SFDR record (the sfdr bench's deck), then the model on the same 64-point record with its noise off in Icarus (benches/model/jh_sha_model_tb.sv), and prints the difference of the two SFDR figures. It also runs the model on a 4096-point record with 187 uV rms of noise, the noise bench's worst figure at 125 C, for the stretch SNDR row. The fits (scripts/model_fit.tcl) are tested by `tests/test_model_fit.tcl`.
+model/jh_sha_model.sv holds, in its equations, the mechanisms that set the transistor figures: gain error and offset, a fifth-order static transfer of the hold path, the memory of the two previous samples and of the step from the last one, the sampling error that follows the input's slope at the sampling edge (with its level and cubic terms and the slope at the start of track), the slew rate and closed-loop time constant of the hold phase, and seeded Gaussian noise. doc/datasheet.md gives its equations and parameters. The model bench (scripts/model_bench.tcl, a command bench) fits them at each corner from block simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: 52 held samples of the whole SHA at pseudo-random levels and input slopes with a fixed seed (benches/model/held_fit.sp, with its input written by benches/model/held_input.tcl), the hold waveforms of its four full-scale samples, and the noise deck at the corner's own temperature. It runs its own transistor SFDR record (the sfdr bench's deck), then the model on the same 64-point record with its noise off in Icarus (benches/model/jh_sha_model_tb.sv), and prints the difference of the two SFDR figures. It also runs the model on a 4096-point record with its fitted noise for the stretch SNDR row. The fits (scripts/model_fit.tcl, a least-squares fit by singular value decomposition) are tested by `tests/test_model_fit.tcl`.
 
-The model bench's own transistor record and fit decks use `reltol=3e-4`, against 1e-3 for the other benches. From 3e-4 to 1e-4 the record moved by 0.2 dB at typ and 0.8 dB at fast_cold (design notes, Tolerances of the model bench's transistor record).
+The model bench's own transistor record and fit deck use `reltol=3e-4`, against 1e-3 for the other benches. From 3e-4 to 1e-4 the record moved by 0.2 dB at typ and 0.8 dB at fast_cold (design notes, Tolerances of the model bench's transistor record). Each of them takes about 20 minutes on one core, and they run side by side, so the bench has 60 minutes in place of signoff's 30.
 
-| Corner | Transistor SFDR | Model SFDR | Difference (limit 3 dB) | Model SNDR, 4096 points (stretch, at least 59 dB) |
-|---|---|---|---|---|
-| typ | 100.42 dB | 100.09 dB | 0.33 dB | 64.52 dB |
-| slow_hot | 85.42 dB | 91.28 dB | 5.86 dB | 64.51 dB |
-| slow_cold | 85.03 dB | 102.89 dB | 17.87 dB | 64.52 dB |
-| fast_cold | 105.94 dB | 101.40 dB | 4.54 dB | 64.52 dB |
+| Corner | Transistor SFDR (reltol 3e-4) | Model SFDR | Difference (limit 3 dB) | Fit residue, rms | Fitted noise | Model SNDR, 4096 points (stretch, at least 59 dB) |
+|---|---|---|---|---|---|---|
+| typ | 105.19 dB | 103.94 dB | 1.26 dB | 3.0 uV | 147.1 uV | 66.60 dB |
+| slow_hot | 93.71 dB | 90.92 dB | 2.78 dB | 4.6 uV | 160.5 uV | 65.83 dB |
+| slow_cold | 96.49 dB | 99.04 dB | 2.55 dB | 3.3 uV | 121.7 uV | 68.24 dB |
+| fast_cold | 105.28 dB | 108.96 dB | 3.68 dB | 3.1 uV | 140.5 uV | 67.01 dB |
 
-The model agrees at typ and misses at the other three corners, by 17.9 dB at slow_cold. In every record the largest spur is the third harmonic (bin 29). The model's hold path is fitted to DC levels, and the transistors' hold phase also remembers the previous sample and adds an error that follows the input's slope at the sampling edge. At slow_hot these double the third harmonic, and at slow_cold, where the static transfer gives only 3 uV of it against 25 uV, they set it almost alone. At fast_cold the model reads 4.5 dB low, with a static fit whose third harmonic lies near the 1 uV precision of the held levels. The attempts so far are in the design notes (Model against the transistors), and the model_sfdr row stays in `signoff/pending`.
+The model agrees within 3 dB at typ, slow_hot and slow_cold, and misses at fast_cold, where it reads 3.68 dB above the transistors. The largest spur is the third harmonic (bin 29) in every record. At fast_cold the transistors' third harmonic is about 2 uV, below the rms residue that the fit leaves on its held samples, so the fit cannot resolve it. The three attempts are in the design notes (Model against the transistors), and the model_sfdr row stays in `signoff/pending` with this figure. The single runs of the model bench made during the third attempt gave 1.26, 2.78, 0.48 and 3.17 dB. Against them, the transistor records at typ and slow_hot are the same within 0.01 dB, while those at slow_cold and fast_cold moved by 2.1 and 0.5 dB (98.57 to 96.49 dB and 105.79 to 105.28 dB). We have not traced why the two cold corners moved.
 
-The planted circuit fault miller_quarter (tests/faults/miller_quarter.patch, the Miller capacitors drawn at a quarter of their 4 pF) fails the phase-margin row, 33.6 deg at typ against 60 deg. `make model-fault CORNER=typ` runs the model bench on a copy with it (run once, on a copy of the model bench of commit 8aba081 before the fit and spectrum scripts moved their shared procedures into scripts/measure_support.tcl; the clean figures are from the CI run): the fitted slew rate rose from 0.105 V/ns to 0.301 V/ns, the fitted time constant fell from 0.74 ns to 0.067 ns, because the ringing output crosses 90% and 99% of its level close together, and the transistor SFDR fell from 100.4 dB to 94.2 dB. The model read 106.4 dB, with its largest spur at bin 2, so it follows the faster slew but not the ringing that costs the transistors their SFDR.
+The planted circuit fault miller_quarter (tests/faults/miller_quarter.patch, the Miller capacitors drawn at a quarter of their 4 pF) fails the phase-margin row: the loop bench read 35.2 deg at typ against 60 deg on a patched copy (design notes, The planted Miller fault passed the loop bench). `make model-fault CORNER=typ` runs the model bench on a copy with it. It was run once, on the model bench of commit 8aba081, before the model's third attempt: the fitted slew rate rose from 0.105 V/ns to 0.301 V/ns, the fitted time constant fell from 0.74 ns to 0.067 ns, because the ringing output crosses 90% and 99% of its level close together, and the transistor SFDR fell from 100.4 dB to 94.2 dB. The model read 106.4 dB, so it followed the faster slew but not the ringing that costs the transistors their SFDR. It has not been repeated on the present model.
 
 ## Ports of jh_sha
 
@@ -144,9 +156,48 @@ The test command is
 make test
 ```
 
-which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of jh_sha and jh_ota, and `tests/test_model_fit.tcl` for the model fits), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the model bench on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
+which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, and `tests/test_model_fit.tcl` for the model fits), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the model bench on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
 
-`.ci/run` in a fresh clone of commit 8aba081 with an empty HOME and `../shared` beside it passed in 54 min 12 s on 8 cores, with SIGNOFF OPEN on both configurations and only pending items open. The spec check of signoff/jiahold.toml took 47 min 55 s and its planted faults 4 min 1 s, the unit tests and the flow about 2 min, and signoff/jiahold_core.toml under a minute. This is over the 30 min that CI aims at. The benches added in this round take about 150 of the 370 minutes of run time: the model bench 20 min at each corner, because its transistor record runs at `reltol=3e-4` (10.5 min at 1e-3 in the sfdr bench, both with all 8 cores busy) beside its fit decks, and the testmode bench of the whole top 17 to 19 min at each corner. signoff starts the runs in the order of the locked rows, so these long runs start in the second half. For the first 20 minutes a model bench run of the fault copy (two ngspice processes) shared the machine. The run was not repeated without `../shared`, and nothing in the lock handling changed. The figures in the tables above come from that run. These are benchmarks, not timed tests.
+`make versions` printed these on the machine of the CI run below:
+
+| Tool | Version |
+|---|---|
+| ngspice | 45 |
+| Magic | 8.3.629 |
+| netgen | 1.5.321 |
+| KLayout | 0.30.12 (Python module of `$PYTHON_EXE`), 0.30.8 (klayout binary) |
+| OpenROAD | 26Q2 |
+| Yosys | 0.69+post |
+| Icarus Verilog | 13.0 (stable) |
+| gnuplot | 6.0 patchlevel 2 |
+| Tcl | 8.6.16, tcllib 2.0 |
+| signoff | 1.6c |
+| IHP SG13G2 kit | /opt/pdk/ihp-sg13g2, changelog "Unreleased" (2024-10-14), sg13g2_stdcell rev0.1.4 (12 Jan 2026) |
+
+The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
+
+`.ci/run` in a fresh clone of commit b378776 with an empty HOME and `../shared` beside it passed in 79 min 20 s on 8 cores (541 CPU-minutes), with SIGNOFF OPEN on both configurations and only pending items open. The spec check of signoff/jiahold.toml took 68 min 38 s and its planted faults 7 min 51 s. This is far over the 30 minutes that CI aims at, which would need less than about 200 CPU-minutes (design notes, CI time after the repairs). The run was not repeated without `../shared`. In a copy with no `../shared`, `signoff run signoff/jiahold.toml --only lock` reports the lock check as not applicable, and nothing else in the run reads it. The figures in the tables above come from this run. These are benchmarks, not timed tests.
+
+Run time of each bench in that run, as the sum of its runs' wall-clock minutes on the loaded machine (about 540 in all):
+
+| Bench | Runs | Minutes | Longest run | Shorter without losing its figure? |
+|---|---|---|---|---|
+| model | 4 | 126 | 32.0 | no: its record and fit deck run side by side at reltol 3e-4, so its CPU time is about twice these minutes, and at 1e-3 the record moved by 4 to 8 dB |
+| offset | 30 | 99 | 3.5 | no: 30 mismatch samples of the step deck, whose figures moved when its 12 wake-up samples were cut to 6 |
+| stress | 4 | 78 | 20.2 | no: a 20 ps step over every switch and test selection, which ngspice cannot refine at the edges alone |
+| testmode | 4 | 59 | 15.9 | cut from 52 to 32 samples (8 samples a step) |
+| sfdr | 4 | 44 | 11.4 | no: 16 wake-up samples keep the common-mode drift row, and the record is 64 samples |
+| feedthrough | 4 | 28 | 7.8 | cut from 68 to 44 samples (8 samples a selection) |
+| memory | 4 | 24 | 6.8 | not tried |
+| wakeup | 4 | 21 | 5.3 | new in this run |
+| slope | 4 | 17 | 4.4 | not tried |
+| loop | 4 | 16 | 4.2 | not tried |
+| step | 4 | 12 | 3.1 | no, as offset |
+| noise | 3 | 10 | 4.4 | not tried |
+| power | 1 | 3 | 3.1 | already short |
+| flow | 1 | 3 | 3.0 | already short |
+| startup | 4 | 0 | 0.1 | already short |
+| sequencer | 1 | 0 | 0.0 | already short |
 
 ## Documents
 

@@ -50,45 +50,55 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/jiahold.toml` in the CI run of commit 8aba081, at the four corners of the operating conditions. In every bench the sampling core is its drawn layout (Magic's capacitance extraction with the isolbox diodes added), and every other block is its schematic at transistor level, with junction areas and estimated wire loads. The sequencer is the gate-level netlist of the routed OpenROAD flow, as kit standard cells at transistor level. Rows marked model compare the real-number model with the same transistors.
+Every figure below comes from `signoff run signoff/jiahold.toml` in the CI run of commit b378776, at the four corners of the operating conditions. In every bench the sampling core is its drawn layout (Magic's capacitance extraction with the isolbox diodes added), and every other block is its schematic at transistor level, with junction areas and estimated wire loads. The sequencer is the gate-level netlist of the routed OpenROAD flow, as kit standard cells at transistor level. Rows marked model compare the real-number model with the same transistors.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 96.0 | 86.2 | 84.0 | 108.3 | transistors, extracted core |
-| Settling error 22 ns into hold, 1.0 V step (mV) | at most 0.5 | 0.005 | 0.048 | 0.031 | 0.006 | transistors, extracted core |
-| Output noise at 125 C, estimate from .noise (uV rms) | at most 200 | 172.1 | 161.7 | (as slow_hot) | 187.0 | transistors, extracted core |
-| Differential loop phase margin (deg) | at least 60 | 72.6 | 73.2 | 74.6 | 71.0 | transistors, extracted core |
-| CMFB loop phase margin (deg) | at least 45 | 102.8 | 109.3 | 103.8 | 97.5 | transistors, extracted core |
-| Offset before trim, 30 mismatch samples (mV) | at most 6 | 3.38 (worst sample) | | | | transistors, extracted core |
-| Power at 1.2 V, 20 MS/s (mW) | at most 8.5 | 5.76 | | | | transistors, extracted core |
+| SFDR, 64-point record, 9.6875 MHz, -1 dBFS (dB) | at least 66 | 90.7 | 94.6 | 92.1 | 108.9 | transistors, extracted core |
+| Settling error 22 ns into hold, 1.0 V step (mV) | at most 0.5 | 0.011 | 0.016 | 0.006 | 0.012 | transistors, extracted core |
+| Output noise at 125 C, estimate from .noise (uV rms) | at most 200 | 170.7 | 160.5 | (as slow_hot) | 185.7 | transistors, extracted core |
+| Differential loop phase margin, worst of 0 and +-0.5 V (deg) | at least 60 | 75.0 | 75.9 | 77.1 | 73.3 | transistors, extracted core |
+| CMFB loop phase margin (deg) | at least 45 | 100.8 | 106.7 | 101.0 | 95.8 | transistors, extracted core |
+| Offset before trim, 30 mismatch samples (mV) | at most 6 | 3.96 (worst sample) | | | | transistors, extracted core |
+| Power at 1.2 V, 20 MS/s (mW) | at most 8.5 | 6.14 | | | | transistors, extracted core |
 | Test-mode feedthrough, full-scale tone (dBc) | at most -60 | -68.1 | -64.6 | -66.7 | -70.8 | transistors, extracted core |
-| Gain error (%) | at most 0.5 typ, 1 every corner | 0.039 | 0.100 | 0.038 | 0.025 | transistors, extracted core |
-| Test levels through the sequencer, worst error (mV) | at most 12 | 2.63 | 1.95 | 2.89 | 3.73 | transistors with the sequencer netlist, extracted core |
-| Bias start-up after a 1 us supply ramp (us) | at most 2 | 0.848 | 0.849 | 0.891 | 0.838 | transistors |
-| Model SFDR against the transistors (dB) | at most 3 | 0.33 | 5.86 | 17.87 | 4.54 | model and transistors, extracted core |
-| Model SNDR, 4096 points, with noise (dB) | at least 59 (stretch) | 64.52 | 64.51 | 64.52 | 64.52 | model |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
-| Setup and hold slack, slow and fast with 5% derate (ns) | at least 0 | 14.264, 0.124 | | | | routed netlist, OpenROAD |
+| Gain error (%) | at most 0.5 typ, 1 every corner | 0.040 | 0.081 | 0.043 | 0.026 | transistors, extracted core |
+| Test levels through the sequencer, worst error (mV) | at most 12 | 2.99 | 2.21 | 3.17 | 4.16 | transistors with the sequencer netlist, extracted core |
+| Bias start-up after a 1 us supply ramp (us) | at most 2 | 0.848 | 0.850 | 0.891 | 0.838 | transistors |
+| Model SFDR against the transistors (dB) | at most 3 | 1.26 | 2.78 | 2.55 | 3.68 | model and transistors, extracted core |
+| Model SNDR, 4096 points, with noise (dB) | at least 59 (stretch) | 66.60 | 65.83 | 68.24 | 67.01 | model |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL and routed netlist in Icarus |
+| Setup and hold slack, slow and fast with 5% derate (ns) | at least 0 | 14.256, 0.124 | | | | routed netlist, OpenROAD |
 | Route violations | 0 | 0 | | | | routed netlist, OpenROAD |
 
-The model row is met at typ only, and it is not signed off. The model's hold path is fitted to held DC levels, while the transistors' third harmonic at the slow corners also comes from the hold phase's memory of the previous sample and from a sampling error that follows the input's slope. Until the model carries both, use it for noise, gain, offset and settling studies, and take SFDR from the transistor figures above.
+The model row is met at typ, slow_hot and slow_cold and missed at fast_cold, so it is not signed off. At fast_cold the transistors' third harmonic is about 2 uV, below what the fit resolves, and the model reads a higher SFDR than the transistors there. Use the model for gain, offset, settling, memory, slope and noise studies at every corner, and take SFDR above 100 dB from the transistor figures above.
 
 Project rows of our own, in the same run:
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Settling error over the 30 mismatch samples (mV) | at most 0.5 | 0.014 | typ |
-| Worst Vgs, Vgd, Vds, Vgb of the boosted devices of S1 and S3 (V) | at most 1.5, 1.5, 1.5, 1.6 | 1.376, 1.384, 1.351, 1.376 | fast_cold |
-| Output common-mode spread over the SFDR record (mV) | at most 1 | 0.75 | fast_cold |
-| S1 on-resistance, core alone (ohm) | at most 40 | 35.1 | slow_hot (signoff/jiahold_core.toml) |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Settling error over the 30 mismatch samples (mV) | at most 0.5 | 0.022 (worst sample) | | | |
+| Worst Vgs, Vgd, Vds of every bootstrapped device (V) | at most 1.5 | 1.320, 1.303, 1.338 | 1.194, 1.180, 1.318 | 1.218, 1.207, 1.370 | 1.447, 1.426, 1.423 |
+| Worst Vgb of the same devices (V) | at most 1.6 | 1.320 | 1.194 | 1.218 | 1.447 |
+| Output common-mode spread over the SFDR record (mV) | at most 1 | 0.55 | 0.39 | 0.28 | 0.78 |
+| Wake-up, samples to 0.05 mV of the settled common mode | at most 20 | 16 | 16 | 14 | 17 |
+| First-stage common-mode loop phase margin (deg) | at least 45 | 58.5 | 61.5 | 61.2 | 54.8 |
+| Phase margin of the CMFB reference servo (deg) | at least 45 | 69.7 | 74.6 | 74.0 | 64.0 |
+| Output common mode against VCM (mV) | at most 10 | 0.48 | 1.37 | 0.17 | 0.50 |
+| End-of-track residue after a full-scale sample (mV) | at most 0.1 | 0.000 | 0.061 | 0.016 | 0.000 |
+| Memory of the previous full-scale sample at 22 ns (uV) | at most 20 | 14.4 | 14.3 | 15.7 | 14.7 |
+| Cubic part of the held error at slopes of +-S and +-S/2 (uV) | at most 10 | 0.12 | 1.22 | 0.08 | 0.12 |
+| S1 on-resistance, core alone (ohm) | at most 40 | | 35.1 | | |
+
+The SFDR at typ is the simulator's figure at reltol 1e-3. The same record at 3e-4, in the model bench, reads 105.2 dB with the third harmonic as its largest spur, and the figures above 95 dB lie near the simulator's numerical floor. The S1 on-resistance comes from signoff/jiahold_core.toml, the core alone at its worst corner.
 
 ### Plots
 
-![Spectrum of the SFDR record at slow_cold, its worst corner](sfdr_spectrum.png)
+![Spectrum of the SFDR record at typ, its worst corner at reltol 1e-3](sfdr_spectrum.png)
 
 ![Held output after a +0.5 V sample at typ, and its settling error](step_response.png)
 
-![Transistor and model spectra at slow_cold, the model's worst corner](model_against_transistors.png)
+![Transistor and model spectra at fast_cold, the model's worst corner](model_against_transistors.png)
 
 ![Drawn sampling core](jh_core.png)
 
@@ -96,9 +106,9 @@ The first three are drawn by `make plots`, with the bin levels from scripts/spec
 
 ## Operation
 
-CLK high tracks and CLK low holds. The input is sampled at the falling edge of CLK, on the bottom plates of the sampling capacitors, and the next stage samples the held output 22 ns into the hold phase. The outputs are shorted together while CLK is high, so every hold starts near zero differential. At slow_hot about 1.3% of the previous held value is still left at the end of the track phase.
+CLK high tracks and CLK low holds. The input is sampled at the falling edge of CLK, on the bottom plates of the sampling capacitors, and the next stage samples the held output 22 ns into the hold phase. The outputs and the first stage's outputs are shorted while CLK is high, so every hold starts near zero differential. At the end of the track phase at most 0.061 mV of a full-scale held value is left (memory bench), and a held sample moves by at most 15.7 uV at the next stage's sampling instant between a full-scale sample of either sign before it.
 
-The switched-capacitor common-mode feedback starts about 0.15 V from its settled level at power-up, and its error falls by 0.54 to 0.57 each clock cycle. The output common mode is within 0.05 mV of its final level after 16 cycles (0.8 us at 20 MS/s), which we give as the wake-up time. Samples taken before then carry the common-mode error into the differential output through mismatch only.
+The switched-capacitor common-mode feedback starts 24 to 85 mV from its settled level two samples after power-up, and its error falls by about 0.6 each clock cycle. The output common mode is within 0.05 mV of its settled level after 17 samples (0.85 us at 20 MS/s) at fast_cold, the worst corner, which we give as the wake-up time (wakeup bench, zero input). Samples taken before then carry the common-mode error into the differential output through mismatch only.
 
 ## Test mode
 
@@ -117,7 +127,7 @@ The divider places the three levels at 0 V, +250 mV and -250 mV differential whe
 - gain = (V_POS - V_NEG) / V_REF
 - gain error = gain - 1
 
-The mean of four samples also removes most of any tone that is still on the input pads, because the leakage from the pads turns by nearly half a period each sample. Eight samples a step leave the first four for the level to settle after each change; the held level is within STEP_SETTLE of its mean from the second sample on (testmode bench, see Performance), and the sequence takes 1.2 us of test time.
+The mean of four samples also removes most of any tone that is still on the input pads, because the leakage from the pads turns by nearly half a period each sample. Eight samples a step leave the first four for the level to settle after each change. The mean of the first two samples of a step already lies within 0.02 mV of the mean of its last four at every corner (testmode bench, `early_error_mv`), and the whole sequence takes 1.2 us of test time.
 
 ## Model
 
@@ -155,7 +165,7 @@ benches/model/jh_sha_model_tb.sv is such a testbench. The model is compiled with
 | Sampling core jh_core (two S1 switches, 2 x 16 Cs units, dummy ring) | 148.8 um x 142.3 um, 21,183 um2 | drawn layout (layout/jh_core.tcl) |
 | Rest of the SHA | 42,650 um2 | estimate: twice its 21,325 um2 of device area |
 | SHA jh_sha | 63,832 um2 | estimate: core plus the rest |
-| Sequencer | 120 um x 120 um, 14,400 um2 | placed and routed die of the OpenROAD flow (65 cells on 7,025 um2 of core) |
+| Sequencer | 120 um x 120 um, 14,400 um2 | placed and routed die of the OpenROAD flow, a fixed size (57 logic cells with 987 um2 of cell area) |
 | Top jiahold | 78,232 um2 | estimate |
 
 The estimate comes from `make area` (scripts/area_estimate.tcl), which sums the gate and diffusion area of every transistor and the drawn area of every cap_cmim and rsil in the flat netlist of the top, and doubles what lies outside the core for spacing, wells and wiring. The factor of two is an assumption. The drawn core is 5.6 times its own 3,757 um2 of devices, because of its dummy ring, isolated p-wells and shields, so the blocks that are not drawn yet can come out larger. Capacitors are 80% of the device area outside the core (the 4 pF Miller and 2.7 pF load capacitors of each side, the 3.75 pF VCMI capacitor and the 2 pF capacitor of the CMFB reference).
