@@ -47,7 +47,8 @@ meas tran stretched find held_diff at=1180n
 
 * COMMON MODE OVER THE RECORD
 * 12 wake-up samples leave about 0.2 mV of the CMFB's start-up error at sample 12, the first
-* recorded one. This deck runs 30 times for the mismatch rows, so it takes four fewer than the others.
+* recorded one. The offset deck, which runs 30 times for the mismatch rows, starts the same
+* way, so both take four fewer than the other decks.
 let common = vector(9)
 let k = 0
 while k < 9

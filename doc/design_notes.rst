@@ -260,6 +260,7 @@ What the model lacked was a hold phase that starts from the previous sample's re
 - The model's noise now comes from the model bench's own run of benches/noise.sp at its corner and temperature (147 uV at typ and 27 C), in place of the noise bench's 187 uV typed in.
 - At fast_cold the same bench read 105.79 dB on the transistors and 108.96 dB on the model, 3.17 dB apart, with the third harmonic the largest spur in both. That harmonic is 2.3 uV, below the 3.1 uV rms that the fit leaves on its held samples, and the fit deck's 0.25 ns step alone adds about 3 uV rms against 0.1 ns. A 0.1 ns step would make the fit deck about 2.5 times longer than the record, which sets the bench's time. This is the third recorded attempt, and the model_sfdr row stays in signoff/pending with these figures. At slow_hot, 2.78 dB, the model's third harmonic is 12.7 uV against the transistors' 9.2 uV.
 - In the CI run of commit b378776, after jh_ota was split into four cells, the bench read 1.26 dB at typ, 2.78 dB at slow_hot, 2.55 dB at slow_cold and 3.68 dB at fast_cold. The transistor records at typ and slow_hot are the same within 0.01 dB as in the single runs above, while those at slow_cold and fast_cold moved from 98.57 to 96.49 dB and from 105.79 to 105.28 dB. The circuit is electrically the same, and we have not traced why only the two cold corners moved. The model_sfdr row stays in signoff/pending with the CI figure.
+- Fourth attempt, at fast_cold, once every part of the specification was built. We asked whether the 3.1 uV rms that the fit leaves is numerical noise at the sampling edge, and reran the fit deck of that CI run with a breakpoint every 10 ps from 30.15 ns to 30.55 ns of each period, as in the slope deck, then refitted against the same transistor record. With the 0.25 ns maximum step the residue stayed at 3.05 uV and the bench read 4.08 dB. With the grid and no maximum step the residue was 3.10 uV and the bench read 0.36 dB, but the settling fit moved (time constant 0.448 against 0.477 ns, hold tail 1.78 against 0.20 uV), so that figure comes from a different fit, not a better one. The residue is not edge noise, and a third harmonic of 2.4 uV (105.28 dB) stays below what the fit resolves. model_sfdr stays pending at fast_cold with its CI figure of 3.68 dB. Scratch runs of the fit deck (ngspice, one thread, 20.5 and 17.9 min) and of the bench's own fitting and model steps on their outputs.
 
 CI time with the model and the top
 ----------------------------------
@@ -418,3 +419,14 @@ Every transient bench spends 12 to 16 samples after power-up while the CMFB sett
 - A bench-side switch that held the CMFB control node at vbl for the first 105 ns made the start worse at slow_hot: the output common mode was 378 mV off at the second sample against 23 mV from the natural start. vbl itself was still 0.51 V of its settled 0.544 V at that time, and the servo needs three to four samples to settle after power-up (scratch decks at slow_hot with zero input, extracted core). An initial condition on the CMFB capacitors needs that settled vbl, which differs by 0.1 V between corners, so it would have to come from a run of the bench at its own corner, and such a run costs about as many samples as it saves.
 - The step deck with 6 wake-up samples in place of 12 moved the offset of mismatch sample 2 at typ from 3.2344 to 3.2403 mV and its settling error from 0.0116 to 0.0128 mV, more than the last digits that we print (``signoff sim signoff/jiahold.toml offset --samples 2`` on both decks). The step deck keeps its 12 samples, and the SFDR record its 16, because its common-mode drift row would see the shorter wake-up.
 - The feedthrough fit needed fewer samples rather than a shorter wake-up: its records went from 16 to 8 samples a selection, which moved the figure by at most 0.02 dB at every corner when the records of the CI run of commit cffae07 were cut to their first 8 samples, and by 0.007 dB at slow_hot in a run of the new deck.
+- A faster CMFB was tried as well. The output common mode at fast_cold, printed at every held instant of the wake-up bench, falls by 0.59 a sample from the third sample on, and vbl carries the same ratio, because the refresh capacitors draw their charge from it. Refresh capacitors three times the sense capacitors (1.125 pF) brought the ratio to 0.34 and the wake-up from 17 to 10 samples. With the output load capacitors cut by 0.75 pF to keep the load in hold, the noise at fast_cold and 125 C rose from 185.7 to 190.9 uV, the settling error at slow_cold from 0.0065 to 0.123 mV, and the first-stage common-mode margin at fast_cold fell from 54.8 to 51.2 degrees. With the load capacitors kept, that margin was 51.6 degrees and the CMFB's own 87.9 against 95.8 degrees. A 1 pF vbl capacitor in place of 2 pF also lowered the start error (8 samples of wake-up with the larger refresh capacitors) but left the servo 50.1 degrees at fast_cold against 64.0. Scratch ``signoff sim`` runs of the wakeup, loop, step and noise benches, extracted core.
+- We kept the CMFB as it is. The faster wake-up would save 4 to 6 samples in the step, feedthrough, memory and slope decks, about 15 CPU-minutes of a CI run, against thinner margins on noise, settling and the first-stage common-mode loop.
+
+Offset deck
+-----------
+
+The offset bench ran the step deck 30 times, although its two rows need only the held zero sample and one full-scale step.
+
+- benches/offset.sp keeps the step deck's start (the same supplies, 12 wake-up samples and the zero sample 12), holds -0.5 V for sample 13 and +0.5 V for sample 14, and then stops the clock so that sample 14 is held for 150 ns. The run has 3,081 time points against 4,233 for the step deck.
+- The settling error is read against the same sample 150 ns into its hold. The step deck reads it against sample 20, the fifth of the same input, so its figure also carries the change that the previous sample makes to a held value, which the memory row holds to 20 uV.
+- Mismatch samples 1 and 2 at typ gave the same offsets on both decks (0.85709 and 3.2344 mV) and settling errors of 0.0014 and 0.0036 mV against 0.0108 and 0.0116 mV (``signoff sim signoff/jiahold.toml offset --samples 2``, extracted core). The step bench keeps its deck for the settling and gain rows.
