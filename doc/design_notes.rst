@@ -429,4 +429,23 @@ The offset bench ran the step deck 30 times, although its two rows need only the
 
 - benches/offset.sp keeps the step deck's start (the same supplies, 12 wake-up samples and the zero sample 12), holds -0.5 V for sample 13 and +0.5 V for sample 14, and then stops the clock so that sample 14 is held for 150 ns. The run has 3,081 time points against 4,233 for the step deck.
 - The settling error is read against the same sample 150 ns into its hold. The step deck reads it against sample 20, the fifth of the same input, so its figure also carries the change that the previous sample makes to a held value, which the memory row holds to 20 uV.
-- Mismatch samples 1 and 2 at typ gave the same offsets on both decks (0.85709 and 3.2344 mV) and settling errors of 0.0014 and 0.0036 mV against 0.0108 and 0.0116 mV (``signoff sim signoff/jiahold.toml offset --samples 2``, extracted core). The step bench keeps its deck for the settling and gain rows.
+- Mismatch samples 1 and 2 at typ gave the same offsets on both decks (0.85709 and 3.2344 mV) and settling errors of 0.0036 and 0.0014 mV against 0.0108 and 0.0116 mV (``signoff sim signoff/jiahold.toml offset --samples 2``, extracted core). The step bench keeps its deck for the settling and gain rows.
+
+Stress peaks at a 20 ps step
+----------------------------
+
+To shorten the stress bench we kept the natural step and forced fine steps only in windows around the clk edges, through breakpoint grids of extra PULSE sources on nodes of their own (ngspice cuts the step to a tenth at every breakpoint). With steps of at most 20 ps in the windows, the fast_cold figures moved by -23 to +30 mV against the 20 ps run of the CI, and by up to 13 mV more at 10 ps. The 20 ps bench itself is not converged.
+
+- Cause: the peaks ride on edges of 17 to 30 ps. p1e rises from 0 to 1.2 V in about 25 ps at fast_cold and kicks the enable inverters of S2 above VDD, and the gate-to-cascode voltage of a switch that turns off jumps by 0.6 V in about 17 ps. A step of 10 or 20 ps, uniform or in windows, leaves such a peak tens of mV off in either direction.
+- Breakpoint grids with largest steps of 2.4 and 1.2 ps, in 3 ns windows at typ, agreed within 1.0 mV on every figure, and steps of 5 and 2.5 ps at fast_cold within 1.6 mV, at reltol 1e-3 and 1e-4 alike.
+- A deck with steps of at most 4.8 ps from 0.2 ns before each clk edge to 5.04 ns after a rise and 4.5 ns after a fall, at most 19.8 ps over the input step, and the natural step between them, read between 10 mV below and 61 mV above the CI figures of commit b378776 (cmfb_ds_v at typ, 1.3932 against 1.3323 V). It found no peak outside its windows at any corner. Its worst figures are 1.453 V for Vgs and Vgb, 1.431 V for Vgd and 1.435 V for Vds, all at fast_cold, so every stress row is still met. A uniform 5 ps step at fast_cold agreed with it within 5 mV, except on the overshoot of S2's enable, which it read 19 mV lower. Scratch ``signoff sim signoff/jiahold.toml stress`` runs at the four corners, extracted core.
+- Not repaired in this revision. The deck has about 50,500 time points against 34,500 and takes about 1.4 times the CPU time (16 to 19 minutes a corner on a shared machine), and it came after the CI run of this revision. The stress rows in the README keep the 20 ps figures of that run, which lie up to 61 mV below the converged peaks.
+
+CI time floor
+-------------
+
+The CI run of commit 3e4c05b passed in 81 min 10 s with 486 CPU-minutes of user time, and that of commit b378776 in 79 min 20 s with 541. CI is bound by CPU time: 486 CPU-minutes on 8 cores take at least 61 minutes in any order of the runs.
+
+- The model bench is about 150 CPU-minutes. Its transistor record alone took 17.7 minutes at fast_cold on an idle core (``ngspice -b`` on the record deck of the CI run, one thread), against 31 minutes inside the CI run, where each model bench runs three ngspice processes in one of signoff's slots and the machine carries 10 to 16 processes on 8 cores. The fit deck takes about as long, and both run at ``reltol=3e-4``, because at 1e-3 the record reads 1 to 15 dB away (the sfdr bench against the model bench in the same run: 90.7 against 105.2 dB at typ).
+- The 30 mismatch runs of the offset deck take about 60 CPU-minutes and the testmode bench about 45.
+- The 30 minutes that the specification aims at allow about 200 CPU-minutes on 8 cores, and the model bench alone takes three quarters of that. By this analysis the aim is out of reach with the present benches. The offset deck saved about 20 CPU-minutes (Offset deck), and the levers that remain are small against the gap: the wake-up of the step, feedthrough, memory and slope decks would give about 15 more (Shorter wake-up in the benches), and the accurate stress deck costs about 20 (Stress peaks at a 20 ps step).

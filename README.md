@@ -48,7 +48,7 @@ Rows of our own, outside the specification:
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| Settling error over 30 mismatch samples | at most 0.5 mV | 0.022 mV | typ, sample 8 |
+| Settling error over 30 mismatch samples | at most 0.5 mV | 0.0063 mV | typ, sample 3 |
 | Worst Vgs, Vgd, Vds of every bootstrapped device (23 switches, every test selection) | at most 1.5 V | 1.447, 1.426, 1.423 V | fast_cold |
 | Worst Vgb of the same devices | at most 1.6 V | 1.447 V | fast_cold |
 | Output common-mode spread over the SFDR record | at most 1 mV | 0.78 mV | fast_cold |
@@ -62,7 +62,7 @@ Rows of our own, outside the specification:
 | Cubic part of the held error at input slopes of +-S and +-S/2 | at most 10 uV | 1.22 uV | slow_hot |
 | S1 on-resistance over 0.35 V to 0.85 V (signoff/jiahold_core.toml, core alone) | at most 40 ohm | 35.1 ohm | slow_hot |
 
-The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR at typ, 90.7 dB, is the simulator's at reltol 1e-3: the same record at 3e-4 reads 105.2 dB in the model bench, whose largest spur is then the third harmonic (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The SFDR figures above 95 dB lie near the simulator's numerical floor and move by several dB between runs with other tolerances. Only the model row and the lvs item of the drawn core (below) stand in `signoff/pending`.
+The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR at typ, 90.7 dB, is the simulator's at reltol 1e-3: the same record at 3e-4 reads 105.2 dB in the model bench, whose largest spur is then the third harmonic (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The SFDR figures above 95 dB lie near the simulator's numerical floor and move by several dB between runs with other tolerances. Only the model row and the lvs item of the drawn core (below) stand in `signoff/pending`. The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
 
 The output common mode needs 17 samples (0.85 us at 20 MS/s) after power-up at fast_cold to settle within 0.05 mV, from a start 85 mV off two samples after power-up (wakeup bench, zero input).
 
@@ -176,28 +176,30 @@ which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `t
 
 The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
 
-`.ci/run` in a fresh clone of commit b378776 with an empty HOME and `../shared` beside it passed in 79 min 20 s on 8 cores (541 CPU-minutes), with SIGNOFF OPEN on both configurations and only pending items open. The spec check of signoff/jiahold.toml took 68 min 38 s and its planted faults 7 min 51 s. This is far over the 30 minutes that CI aims at, which would need less than about 200 CPU-minutes (design notes, CI time after the repairs). The run was not repeated without `../shared`. In a copy with no `../shared`, `signoff run signoff/jiahold.toml --only lock` reports the lock check as not applicable, and nothing else in the run reads it. The figures in the tables above come from this run. These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone of commit 3e4c05b with an empty HOME and `../shared` beside it passed in 81 min 10 s on 8 cores (486 CPU-minutes of user time), with SIGNOFF OPEN on both configurations and only pending items open. The spec check of signoff/jiahold.toml took 70 min 43 s and its planted faults 7 min 12 s. One or two scratch simulations of the stress study (design notes, Stress peaks at a 20 ps step) shared the machine for the first 58 minutes of that run, so its wall-clock times are longer than CI alone would take. The run of commit b378776, with the same circuit and benches but for the offset deck, took 79 min 20 s and 541 CPU-minutes. CI stays far over the 30 minutes that it aims at, which would need less than about 200 CPU-minutes (design notes, CI time floor). The run was not repeated without `../shared`. In a copy with no `../shared`, `signoff run signoff/jiahold.toml --only lock` reports the lock check as not applicable, and nothing else in the run reads it. The figures in the tables above come from this run, and every one of them but the settling error over the mismatch samples equals that of the run of commit b378776. These are benchmarks, not timed tests.
 
-Run time of each bench in that run, as the sum of its runs' wall-clock minutes on the loaded machine (about 540 in all):
+Run time of each bench in that run, as the sum of its runs' wall-clock minutes on the loaded machine (about 550 in all):
 
 | Bench | Runs | Minutes | Longest run | Shorter without losing its figure? |
 |---|---|---|---|---|
-| model | 4 | 126 | 32.0 | no: its record and fit deck run side by side at reltol 3e-4, so its CPU time is about twice these minutes, and at 1e-3 the record moved by 4 to 8 dB |
-| offset | 30 | 99 | 3.5 | no: 30 mismatch samples of the step deck, whose figures moved when its 12 wake-up samples were cut to 6 |
-| stress | 4 | 78 | 20.2 | no: a 20 ps step over every switch and test selection, which ngspice cannot refine at the edges alone |
-| testmode | 4 | 59 | 15.9 | cut from 52 to 32 samples (8 samples a step) |
-| sfdr | 4 | 44 | 11.4 | no: 16 wake-up samples keep the common-mode drift row, and the record is 64 samples |
-| feedthrough | 4 | 28 | 7.8 | cut from 68 to 44 samples (8 samples a selection) |
-| memory | 4 | 24 | 6.8 | not tried |
-| wakeup | 4 | 21 | 5.3 | new in this run |
-| slope | 4 | 17 | 4.4 | not tried |
-| loop | 4 | 16 | 4.2 | not tried |
-| step | 4 | 12 | 3.1 | no, as offset |
-| noise | 3 | 10 | 4.4 | not tried |
-| power | 1 | 3 | 3.1 | already short |
-| flow | 1 | 3 | 3.0 | already short |
+| model | 4 | 127 | 32.3 | no: its record and fit deck run side by side at reltol 3e-4, so its CPU time is about twice these minutes, and the sfdr bench's record at 1e-3 reads 1 to 15 dB away from it in the same run |
+| stress | 4 | 79 | 20.4 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
+| offset | 30 | 77 | 3.4 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
+| sfdr | 4 | 61 | 15.8 | no: 16 wake-up samples keep the common-mode drift row, and the record is 64 samples |
+| testmode | 4 | 61 | 16.8 | cut from 52 to 32 samples (8 samples a step) |
+| feedthrough | 4 | 29 | 7.9 | cut from 68 to 44 samples (8 samples a selection) |
+| memory | 4 | 25 | 6.4 | not tried |
+| loop | 4 | 22 | 6.0 | not tried; its transient is 204 s of the 240 s of a run at typ on an idle core |
+| wakeup | 4 | 19 | 5.1 | no: it gives the datasheet's wake-up figure |
+| slope | 4 | 19 | 4.9 | not tried |
+| step | 4 | 15 | 3.8 | no: its figures moved when its 12 wake-up samples were cut to 6 |
+| noise | 3 | 14 | 5.8 | not tried |
+| power | 1 | 3 | 3.3 | already short |
+| flow | 1 | 3 | 3.4 | already short |
 | startup | 4 | 0 | 0.1 | already short |
 | sequencer | 1 | 0 | 0.0 | already short |
+
+A faster CMFB, which would have shortened the wake-up of every deck, was tried and not taken (design notes, Shorter wake-up in the benches).
 
 ## Documents
 

@@ -50,7 +50,7 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/jiahold.toml` in the CI run of commit b378776, at the four corners of the operating conditions. In every bench the sampling core is its drawn layout (Magic's capacitance extraction with the isolbox diodes added), and every other block is its schematic at transistor level, with junction areas and estimated wire loads. The sequencer is the gate-level netlist of the routed OpenROAD flow, as kit standard cells at transistor level. Rows marked model compare the real-number model with the same transistors.
+Every figure below comes from `signoff run signoff/jiahold.toml` in the CI run of commit 3e4c05b, at the four corners of the operating conditions. In every bench the sampling core is its drawn layout (Magic's capacitance extraction with the isolbox diodes added), and every other block is its schematic at transistor level, with junction areas and estimated wire loads. The sequencer is the gate-level netlist of the routed OpenROAD flow, as kit standard cells at transistor level. Rows marked model compare the real-number model with the same transistors.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -77,8 +77,8 @@ Project rows of our own, in the same run:
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Settling error over the 30 mismatch samples (mV) | at most 0.5 | 0.022 (worst sample) | | | |
-| Worst Vgs, Vgd, Vds of every bootstrapped device (V) | at most 1.5 | 1.320, 1.303, 1.338 | 1.194, 1.180, 1.318 | 1.218, 1.207, 1.370 | 1.447, 1.426, 1.423 |
+| Settling error over the 30 mismatch samples (mV) | at most 0.5 | 0.0063 (worst sample) | | | |
+| Worst Vgs, Vgd, Vds of every bootstrapped device, 20 ps step (V) | at most 1.5 | 1.320, 1.303, 1.338 | 1.194, 1.180, 1.318 | 1.218, 1.207, 1.370 | 1.447, 1.426, 1.423 |
 | Worst Vgb of the same devices (V) | at most 1.6 | 1.320 | 1.194 | 1.218 | 1.447 |
 | Output common-mode spread over the SFDR record (mV) | at most 1 | 0.55 | 0.39 | 0.28 | 0.78 |
 | Wake-up, samples to 0.05 mV of the settled common mode | at most 20 | 16 | 16 | 14 | 17 |
@@ -89,6 +89,8 @@ Project rows of our own, in the same run:
 | Memory of the previous full-scale sample at 22 ns (uV) | at most 20 | 14.4 | 14.3 | 15.7 | 14.7 |
 | Cubic part of the held error at slopes of +-S and +-S/2 (uV) | at most 10 | 0.12 | 1.22 | 0.08 | 0.12 |
 | S1 on-resistance, core alone (ohm) | at most 40 | | 35.1 | | |
+
+The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
 
 The SFDR at typ is the simulator's figure at reltol 1e-3. The same record at 3e-4, in the model bench, reads 105.2 dB with the third harmonic as its largest spur, and the figures above 95 dB lie near the simulator's numerical floor. The S1 on-resistance comes from signoff/jiahold_core.toml, the core alone at its worst corner.
 
