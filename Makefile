@@ -111,19 +111,19 @@ plots:
 	gnuplot -c scripts/plots/spectrum.gp $(BINS)/sfdr.txt $(PLOT_DIR)/sfdr_spectrum.png \
 	    "sfdr bench, $(SFDR_CORNER), extracted core, $(RUN)"
 	gnuplot -e "start = 1280.1e-9; stop = 1304.6e-9; mark = 1302.1e-9" -c scripts/plots/step.gp \
-	    $(SPEC_RUNS)/model/$(STEP_CORNER)/settle.txt $(PLOT_DIR)/step_response.png \
-	    "model bench fit deck, $(STEP_CORNER), +0.5 V sample, extracted core, $(RUN)"
-	tclsh scripts/spectrum.tcl bins $(SPEC_RUNS)/model/$(MODEL_CORNER)/held.txt -bin 31 > $(BINS)/transistor.txt
-	tclsh scripts/spectrum.tcl bins $(SPEC_RUNS)/model/$(MODEL_CORNER)/model_64.txt -bin 31 > $(BINS)/model.txt
+	    $(SPEC_RUNS)/sfdr/$(STEP_CORNER)/settle.txt $(PLOT_DIR)/step_response.png \
+	    "sfdr bench fit deck, $(STEP_CORNER), +0.5 V sample, extracted core, $(RUN)"
+	tclsh scripts/spectrum.tcl bins $(SPEC_RUNS)/sfdr/$(MODEL_CORNER)/held.txt -bin 31 > $(BINS)/transistor.txt
+	tclsh scripts/spectrum.tcl bins $(SPEC_RUNS)/sfdr/$(MODEL_CORNER)/model_64.txt -bin 31 > $(BINS)/model.txt
 	gnuplot -c scripts/plots/compare.gp $(BINS)/transistor.txt $(BINS)/model.txt \
 	    $(PLOT_DIR)/model_against_transistors.png \
-	    "model bench, $(MODEL_CORNER), transistors with the extracted core against the model, $(RUN)"
+	    "sfdr bench, $(MODEL_CORNER), transistors with the extracted core against the model, $(RUN)"
 
 # Device areas of the whole top from its flat netlist, and the drawn core
 area: layout netlist
 	tclsh scripts/area_estimate.tcl build/area
 
-# The model bench on a copy with the planted Miller capacitor fault, outside CI,
+# The sfdr bench, with the model, on a copy with the planted Miller capacitor fault, outside CI,
 # e.g. make model-fault CORNER=typ
 model-fault: layout netlist
 	rm -rf build/model_fault
@@ -131,4 +131,4 @@ model-fault: layout netlist
 	git ls-files | tar cf - -T - | tar xf - -C build/model_fault
 	cp -r build/layout build/flow build/model_fault/build/
 	cd build/model_fault && patch -p1 < tests/faults/miller_quarter.patch
-	cd build/model_fault && signoff sim -j 1 signoff/jiahold.toml model --corner $(CORNER)
+	cd build/model_fault && signoff sim -j 1 signoff/jiahold.toml sfdr --corner $(CORNER)

@@ -106,9 +106,10 @@ foreach {name third step} {harmonic_adding 1.0e-3 6.0e-5 harmonic_opposed 1.0e-3
     check_figure $name $values spur_bin 29 0
 }
 
-# MODEL BENCH ON BAD SIMULATION OUTPUT
-# A stand-in ngspice on PATH crashes, prints no noise figure, or leaves the held values
-# missing or garbled
+# SFDR BENCH ON BAD SIMULATION OUTPUT
+# A stand-in ngspice on PATH crashes, garbles the record or drops its common mode, which voids
+# the bench; or it prints no noise figure, or leaves the fit deck's held values missing or
+# garbled, which leaves out only the model's figures, after the record's, with the reason
 set bench_folder [file join $scratch bench]
 file mkdir $bench_folder
 foreach name {header.spice cells.spice} {
@@ -117,17 +118,33 @@ foreach name {header.spice cells.spice} {
 set saved_path $env(PATH)
 array set env [list SIGNOFF_DIR $bench_folder SIGNOFF_CORNER typ \
     SIGNOFF_HEADER [file join $bench_folder header.spice] SIGNOFF_NETLIST [file join $bench_folder cells.spice] \
-    PATH "[file join $cases fake_ngspice]:$env(PATH)"]
-set script [file join $root scripts model_bench.tcl]
+    PATH "[file join $cases fake_ngspice]:$env(PATH)" \
+    FAKE_RECORD [file join $root tests cases spectrum tone_spur70.txt]]
+set script [file join $root scripts sfdr_bench.tcl]
 foreach {mode location} {
-    crash       "simulation failed: record"
-    no_noise    "noise.log: no noise_uv_rms"
-    missing     "held_fit.txt: cannot open"
-    garbled     "held_fit.txt: 'abc' is not a number"
+    crash           "simulation failed: record"
+    record_garbled  "held.txt:1: 'abc' is not a number"
+    no_common       "record.log: no cm_drift_mv"
 } {
     set env(FAKE_NGSPICE) $mode
-    file delete [file join $bench_folder held_fit.txt]
+    file delete [file join $bench_folder held_fit.txt] [file join $bench_folder held.txt]
     check_refused "bench $mode" [run] $location
+}
+foreach {mode location} {
+    no_noise    "model figures left out: noise.log: no noise_uv_rms"
+    missing     "model figures left out: held_fit.txt: cannot open"
+    garbled     "model figures left out: held_fit.txt: 'abc' is not a number"
+} {
+    set env(FAKE_NGSPICE) $mode
+    file delete [file join $bench_folder held_fit.txt] [file join $bench_folder held.txt]
+    set result [run]
+    set values [figures "bench $mode" $result]
+    check_figure "bench $mode" $values sfdr_db 70.0 0.1
+    check_figure "bench $mode" $values spur_bin 29 0
+    check_figure "bench $mode" $values cm_drift_mv 0.25 0
+    check "bench $mode model figures" {![dict exists $values model_error_db] && ![dict exists $values model_sndr_db]}
+    set message [string trim [dict get $result message]]
+    check "bench $mode message" {[string first $location $message] >= 0 && [llength [split $message \n]] == 1} "'$message'"
 }
 set env(PATH) $saved_path
 
