@@ -449,3 +449,22 @@ The CI run of commit 3e4c05b passed in 81 min 10 s with 486 CPU-minutes of user 
 - The model bench is about 150 CPU-minutes. Its transistor record alone took 17.7 minutes at fast_cold on an idle core (``ngspice -b`` on the record deck of the CI run, one thread), against 31 minutes inside the CI run, where each model bench runs three ngspice processes in one of signoff's slots and the machine carries 10 to 16 processes on 8 cores. The fit deck takes about as long, and both run at ``reltol=3e-4``, because at 1e-3 the record reads 1 to 15 dB away (the sfdr bench against the model bench in the same run: 90.7 against 105.2 dB at typ).
 - The 30 mismatch runs of the offset deck take about 60 CPU-minutes and the testmode bench about 45.
 - The 30 minutes that the specification aims at allow about 200 CPU-minutes on 8 cores, and the model bench alone takes three quarters of that. By this analysis the aim is out of reach with the present benches. The offset deck saved about 20 CPU-minutes (Offset deck), and the levers that remain are small against the gap: the wake-up of the step, feedthrough, memory and slope decks would give about 15 more (Shorter wake-up in the benches), and the accurate stress deck costs about 20 (Stress peaks at a 20 ps step).
+
+One SFDR record for the transistors and the model
+-------------------------------------------------
+
+The limits read the model rows from the sfdr bench, and the SFDR record was simulated twice at every corner: once at reltol 1e-3 for the sfdr and cm_drift rows, and once at 3e-4 beside the fit deck in the model bench.
+
+- Change: the sfdr bench is now the command bench that the model bench was (scripts/sfdr_bench.tcl). Its record, benches/sfdr.sp at reltol 3e-4, sets the sfdr and cm_drift rows, and the model is compared on that record. The 1e-3 record is gone.
+- Figures that moved (CI run of commit 3e4c05b against that of commit e2a5275, extracted core): SFDR 90.7, 94.6, 92.1 and 108.9 dB at typ, slow_hot, slow_cold and fast_cold became 105.2, 93.7, 96.5 and 105.3 dB, so the worst corner moved from typ to slow_hot. The common-mode spread over the record went from 0.55, 0.39, 0.28 and 0.78 mV to 0.56, 0.37, 0.27 and 0.76 mV. The model's figures are the same to the printed digit, since its record and fit did not change.
+- A model-side failure no longer voids the transistor rows. The bench prints the record's figures first and fails only when the record fails. A failed fit deck, noise run, fit or model run leaves out only the model's figures, with the reason on stderr. A scratch ``signoff sim signoff/jiahold.toml sfdr --corner typ`` on a copy whose noise deck prints no noise_uv_rms judged sfdr (105.19 dB) and cm_drift (0.556 mV), and reported model_sfdr and model_sndr as not measured, with the reason. ``tests/test_model_fit.tcl`` covers three failures of each kind with a stand-in ngspice.
+- Run time: by the earlier runs' arithmetic (the 1e-3 record at about 1/1.7 of the 3e-4 record's 17.7 CPU-minutes a corner), the change saves about 40 CPU-minutes. This was not measured: the CI run of commit af3a911 took 189.0 CPU-minutes in all, but no earlier commit was run on the same machine.
+
+Out-of-reach entries read as paths
+----------------------------------
+
+The CI run of commit e2a5275 ran every bench and then stopped the spec check of signoff/jiahold.toml with 'signoff itself failed (OSError(36, 'File name too long'))', and each planted fault with 'spec does not run without the fault either'.
+
+- Cause: signoff 1.6c reads each entry of a row's out_of_reach as the path of an attempt's record (signoff/checks/spec.py, ``job.paths(row.out_of_reach, ...)``), and it needs three different, non-empty files. The model_sfdr row of signoff/jiahold.limits.toml gives four sentences that describe the attempts. The first is longer than a file name may be, so the path check raised an error that signoff does not catch. By the same source (not run), a shorter sentence would have stopped the check as well, as a file that does not exist.
+- The rows after model_sfdr were not judged in that run, so no pending row can stand for the failure without hiding them.
+- Not repaired here: the limits file is kept equal to the locked one. The four records are in signoff/out_of_reach/, and with the out_of_reach entries replaced by ``signoff/out_of_reach/model_sfdr_attempt_*.txt`` in a scratch clone of commit af3a911, ``.ci/run`` passed with SIGNOFF OPEN and model_sfdr noted as out of reach.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6. The cases M1 to M4 come from the model, the sequencer and the top in test mode, as they were built. The review of the whole built circuit after that added P1 to P13, each with a run on a scratch copy at one corner. P8 to P11 concern the test mode and its bench.
+The plan was reviewed against the requirements before any circuit was drawn. Each finding below was worked through by hand arithmetic and the kit's model files, and the fix went into the plan. A second reading added the cases R1 to R3, which were checked against the built circuit where it exists. The review of the first built circuit added L1 to L6, and the review of the revised noise budget added B1 to B6. The cases M1 to M4 come from the model, the sequencer and the top in test mode, as they were built. The review of the whole built circuit after that added P1 to P13, each with a run on a scratch copy at one corner. P8 to P11 concern the test mode and its bench. The review of the repaired SHA and of its sign-off cost added Q1 to Q7, of which only Q6, on the sfdr bench, is built so far.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,8 @@ The plan was reviewed against the requirements before any circuit was drawn. Eac
      - serious
      - S2p, S2n and the equalising switch are bootstrapped, with their wells charged from VCMI, because a follower on the floating X leaks in hold.
      - sfdr row at every corner, the slope bench, and the runs in the design notes (Third harmonic at the slow corners).
+   * - Q6
+     - Once the model runs in the sfdr bench, a fit refusal, a failed operating point of its noise deck or an Icarus error would void the sfdr and cm_drift rows with the model's.
+     - serious
+     - scripts/sfdr_bench.tcl prints the record's figures first and fails only when the record fails. A model-side failure leaves out only the model's figures, with its reason on stderr.
+     - ``tests/test_model_fit.tcl`` (a stand-in ngspice with six failures, three of each kind), and a scratch ``signoff sim`` of the sfdr bench at typ with the noise deck's figure removed: sfdr 105.19 dB and cm_drift 0.556 mV judged, both model rows not measured, with the reason (design notes, One SFDR record for the transistors and the model).

@@ -22,11 +22,11 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI run described under Checks, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (design notes, Crossed corners).
+Every figure below comes from the `signoff run signoff/jiahold.toml` of the two CI runs described under Checks, which gave the same figures, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (design notes, Crossed corners).
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
-| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 90.7 dB (92.1 dB at slow_cold, 94.6 dB at slow_hot, 108.9 dB at fast_cold) | typ |
+| SFDR, 64-point record, 9.6875 MHz, -1 dBFS | at least 66 dB | 93.7 dB (96.5 dB at slow_cold, 105.2 dB at typ, 105.3 dB at fast_cold) | slow_hot |
 | Settling error 22 ns into hold, 1.0 V step | at most 0.5 mV | 0.016 mV | slow_hot |
 | Noise at 125 C, an estimate from .noise | at most 200 uV rms | 185.7 uV (170.7 uV at typ) | fast_cold |
 | Differential loop phase margin, worst of 0 and +-0.5 V held output | at least 60 deg | 73.3 deg | fast_cold |
@@ -38,7 +38,7 @@ Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI r
 | Gain error at every corner | at most 1 % | 0.081 % | slow_hot |
 | Bias start-up after a 1 us supply ramp | at most 2 us | 0.891 us | slow_cold |
 | Test levels through the sequencer, worst of SHORT, +250 mV, -250 mV | at most 12 mV | 4.16 mV | fast_cold |
-| Model SFDR against the transistors | at most 3 dB | 3.68 dB, met at the other three corners | fast_cold, pending |
+| Model SFDR against the transistors | at most 3 dB | 3.68 dB, met at the other three corners | fast_cold, pending, out of reach |
 | Model SNDR, 4096 points (stretch) | at least 59 dB | 65.83 dB | slow_hot |
 | Sequencer bench failures, unknown outputs after reset (RTL and routed netlist) | 0, 0 | 0, 0 | Icarus |
 | Setup and hold slack, slow and fast Liberty with 5% derate | at least 0 ns | 14.256 ns, 0.124 ns | OpenROAD flow |
@@ -51,7 +51,7 @@ Rows of our own, outside the specification:
 | Settling error over 30 mismatch samples | at most 0.5 mV | 0.0063 mV | typ, sample 3 |
 | Worst Vgs, Vgd, Vds of every bootstrapped device (23 switches, every test selection) | at most 1.5 V | 1.447, 1.426, 1.423 V | fast_cold |
 | Worst Vgb of the same devices | at most 1.6 V | 1.447 V | fast_cold |
-| Output common-mode spread over the SFDR record | at most 1 mV | 0.78 mV | fast_cold |
+| Output common-mode spread over the SFDR record | at most 1 mV | 0.76 mV | fast_cold |
 | Wake-up, samples from power-up to 0.05 mV of the settled output common mode | at most 20 | 17 | fast_cold |
 | First-stage common-mode loop phase margin | at least 45 deg | 54.8 deg | fast_cold |
 | Phase margin of the servo of the CMFB reference | at least 45 deg | 64.0 deg | fast_cold |
@@ -62,7 +62,7 @@ Rows of our own, outside the specification:
 | Cubic part of the held error at input slopes of +-S and +-S/2 | at most 10 uV | 1.22 uV | slow_hot |
 | S1 on-resistance over 0.35 V to 0.85 V (signoff/jiahold_core.toml, core alone) | at most 40 ohm | 35.1 ohm | slow_hot |
 
-The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR at typ, 90.7 dB, is the simulator's at reltol 1e-3: the same record at 3e-4 reads 105.2 dB in the model bench, whose largest spur is then the third harmonic (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The SFDR figures above 95 dB lie near the simulator's numerical floor and move by several dB between runs with other tolerances. Only the model row and the lvs item of the drawn core (below) stand in `signoff/pending`. The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
+The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR record runs at reltol 3e-4, and the model is compared on the same record. At 1e-3 the same record read 90.7 dB at typ with numerical spurs (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The largest spur is the third harmonic at every corner. The SFDR figures above 95 dB lie near the simulator's numerical floor and move by up to 0.8 dB between runs with other tolerances. Only the model row and the lvs item of the drawn core (below) stand in `signoff/pending`. The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
 
 The output common mode needs 17 samples (0.85 us at 20 MS/s) after power-up at fast_cold to settle within 0.05 mV, from a start 85 mV off two samples after power-up (wakeup bench, zero input).
 
@@ -119,9 +119,9 @@ Against the nominal levels of 0 and +-250 mV, the level error is mostly the refe
 
 ## Model
 
-model/jh_sha_model.sv holds, in its equations, the mechanisms that set the transistor figures: gain error and offset, a fifth-order static transfer of the hold path, the memory of the two previous samples and of the step from the last one, the sampling error that follows the input's slope at the sampling edge (with its level and cubic terms and the slope at the start of track), the slew rate and closed-loop time constant of the hold phase, and seeded Gaussian noise. doc/datasheet.md gives its equations and parameters. The model bench (scripts/model_bench.tcl, a command bench) fits them at each corner from block simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: 52 held samples of the whole SHA at pseudo-random levels and input slopes with a fixed seed (benches/model/held_fit.sp, with its input written by benches/model/held_input.tcl), the hold waveforms of its four full-scale samples, and the noise deck at the corner's own temperature. It runs its own transistor SFDR record (the sfdr bench's deck), then the model on the same 64-point record with its noise off in Icarus (benches/model/jh_sha_model_tb.sv), and prints the difference of the two SFDR figures. It also runs the model on a 4096-point record with its fitted noise for the stretch SNDR row. The fits (scripts/model_fit.tcl, a least-squares fit by singular value decomposition) are tested by `tests/test_model_fit.tcl`.
+model/jh_sha_model.sv holds, in its equations, the mechanisms that set the transistor figures: gain error and offset, a fifth-order static transfer of the hold path, the memory of the two previous samples and of the step from the last one, the sampling error that follows the input's slope at the sampling edge (with its level and cubic terms and the slope at the start of track), the slew rate and closed-loop time constant of the hold phase, and seeded Gaussian noise. doc/datasheet.md gives its equations and parameters. The sfdr bench (scripts/sfdr_bench.tcl, a command bench) runs the transistor SFDR record (benches/sfdr.sp) through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and prints its figures first. Beside the record it fits the model at each corner from block simulations: 52 held samples of the whole SHA at pseudo-random levels and input slopes with a fixed seed (benches/model/held_fit.sp, with its input written by benches/model/held_input.tcl), the hold waveforms of its four full-scale samples, and the noise deck at the corner's own temperature. It then runs the model on the same 64-point record with its noise off in Icarus (benches/model/jh_sha_model_tb.sv), and prints the difference of the two SFDR figures. Only a failure of the record fails the bench: a failed fit deck, noise run, fit or model run leaves out only the model's figures, with the reason on stderr. It also runs the model on a 4096-point record with its fitted noise for the stretch SNDR row. The fits (scripts/model_fit.tcl, a least-squares fit by singular value decomposition) are tested by `tests/test_model_fit.tcl`.
 
-The model bench's own transistor record and fit deck use `reltol=3e-4`, against 1e-3 for the other benches. From 3e-4 to 1e-4 the record moved by 0.2 dB at typ and 0.8 dB at fast_cold (design notes, Tolerances of the model bench's transistor record). Each of them takes about 20 minutes on one core, and they run side by side, so the bench has 60 minutes in place of signoff's 30.
+The sfdr bench's record and fit deck use `reltol=3e-4`, against 1e-3 for the other benches. From 3e-4 to 1e-4 the record moved by 0.2 dB at typ and 0.8 dB at fast_cold (design notes, Tolerances of the model bench's transistor record). The record, the fit deck and the noise run go side by side, each on one thread, and the bench has 60 minutes in place of signoff's 30.
 
 | Corner | Transistor SFDR (reltol 3e-4) | Model SFDR | Difference (limit 3 dB) | Fit residue, rms | Fitted noise | Model SNDR, 4096 points (stretch, at least 59 dB) |
 |---|---|---|---|---|---|---|
@@ -130,9 +130,9 @@ The model bench's own transistor record and fit deck use `reltol=3e-4`, against 
 | slow_cold | 96.49 dB | 99.04 dB | 2.55 dB | 3.3 uV | 121.7 uV | 68.24 dB |
 | fast_cold | 105.28 dB | 108.96 dB | 3.68 dB | 3.1 uV | 140.5 uV | 67.01 dB |
 
-The model agrees within 3 dB at typ, slow_hot and slow_cold, and misses at fast_cold, where it reads 3.68 dB above the transistors. The largest spur is the third harmonic (bin 29) in every record. At fast_cold the transistors' third harmonic is about 2 uV, below the rms residue that the fit leaves on its held samples, so the fit cannot resolve it. The three attempts are in the design notes (Model against the transistors), and the model_sfdr row stays in `signoff/pending` with this figure. The single runs of the model bench made during the third attempt gave 1.26, 2.78, 0.48 and 3.17 dB. Against them, the transistor records at typ and slow_hot are the same within 0.01 dB, while those at slow_cold and fast_cold moved by 2.1 and 0.5 dB (98.57 to 96.49 dB and 105.79 to 105.28 dB). We have not traced why the two cold corners moved.
+The model agrees within 3 dB at typ, slow_hot and slow_cold, and misses at fast_cold, where it reads 3.68 dB above the transistors. The largest spur is the third harmonic (bin 29) in every record. At fast_cold the transistors' third harmonic is about 2 uV, below the rms residue that the fit leaves on its held samples, so the fit cannot resolve it. The four attempts are in the design notes (Model against the transistors), with their records in signoff/out_of_reach/. The model_sfdr row stays in `signoff/pending` with this figure, as out of reach. The single runs of the model bench made during the third attempt gave 1.26, 2.78, 0.48 and 3.17 dB. Against them, the transistor records at typ and slow_hot are the same within 0.01 dB, while those at slow_cold and fast_cold moved by 2.1 and 0.5 dB (98.57 to 96.49 dB and 105.79 to 105.28 dB). We have not traced why the two cold corners moved.
 
-The planted circuit fault miller_quarter (tests/faults/miller_quarter.patch, the Miller capacitors drawn at a quarter of their 4 pF) fails the phase-margin row: the loop bench read 35.2 deg at typ against 60 deg on a patched copy (design notes, The planted Miller fault passed the loop bench). `make model-fault CORNER=typ` runs the model bench on a copy with it. It was run once, on the model bench of commit 8aba081, before the model's third attempt: the fitted slew rate rose from 0.105 V/ns to 0.301 V/ns, the fitted time constant fell from 0.74 ns to 0.067 ns, because the ringing output crosses 90% and 99% of its level close together, and the transistor SFDR fell from 100.4 dB to 94.2 dB. The model read 106.4 dB, so it followed the faster slew but not the ringing that costs the transistors their SFDR. It has not been repeated on the present model.
+The planted circuit fault miller_quarter (tests/faults/miller_quarter.patch, the Miller capacitors drawn at a quarter of their 4 pF) fails the phase-margin row: the loop bench read 35.2 deg at typ against 60 deg on a patched copy (design notes, The planted Miller fault passed the loop bench). `make model-fault CORNER=typ` runs the sfdr bench, with the model, on a copy with it. It was run once, on the model bench of commit 8aba081, before the model's third attempt: the fitted slew rate rose from 0.105 V/ns to 0.301 V/ns, the fitted time constant fell from 0.74 ns to 0.067 ns, because the ringing output crosses 90% and 99% of its level close together, and the transistor SFDR fell from 100.4 dB to 94.2 dB. The model read 106.4 dB, so it followed the faster slew but not the ringing that costs the transistors their SFDR. It has not been repeated on the present model.
 
 ## Ports of jh_sha
 
@@ -156,7 +156,7 @@ The test command is
 make test
 ```
 
-which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, and `tests/test_model_fit.tcl` for the model fits), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the model bench on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
+which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, and `tests/test_model_fit.tcl` for the model fits), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the sfdr bench with the model on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
 
 `make versions` printed these on the machine of the CI run below:
 
@@ -176,28 +176,27 @@ which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `t
 
 The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
 
-`.ci/run` in a fresh clone of commit 3e4c05b with an empty HOME and `../shared` beside it passed in 81 min 10 s on 8 cores (486 CPU-minutes of user time), with SIGNOFF OPEN on both configurations and only pending items open. The spec check of signoff/jiahold.toml took 70 min 43 s and its planted faults 7 min 12 s. One or two scratch simulations of the stress study (design notes, Stress peaks at a 20 ps step) shared the machine for the first 58 minutes of that run, so its wall-clock times are longer than CI alone would take. The run of commit b378776, with the same circuit and benches but for the offset deck, took 79 min 20 s and 541 CPU-minutes. CI stays far over the 30 minutes that it aims at, which would need less than about 200 CPU-minutes (design notes, CI time floor). The run was not repeated without `../shared`. In a copy with no `../shared`, `signoff run signoff/jiahold.toml --only lock` reports the lock check as not applicable, and nothing else in the run reads it. The figures in the tables above come from this run, and every one of them but the settling error over the mismatch samples equals that of the run of commit b378776. These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone of commit e2a5275 with an empty HOME and `../shared` beside it ran every bench of signoff/jiahold.toml and then failed. signoff 1.6c stopped its spec check at the model_sfdr row with 'File name too long', because the row's out_of_reach in signoff/jiahold.limits.toml holds four sentences where signoff reads the paths of the attempts' records (design notes, Out-of-reach entries read as paths). Its planted faults and signoff/jiahold_core.toml did not run, and CI stays red until the out_of_reach entries name record files. Commit af3a911 adds the four records under signoff/out_of_reach/. `.ci/run` in a fresh clone of it, with the out_of_reach entries of the limits in that clone replaced by `signoff/out_of_reach/model_sfdr_attempt_*.txt` and no `../shared` beside it, passed in 27 min 45 s on 8 cores with 189.0 CPU-minutes (11,268 s user and 75 s system time), with SIGNOFF OPEN on both configurations and only pending items open. Its spec check took 1,386 s and its planted faults 179 s, and all four faults were caught. The spec tables of the two runs are the same in every figure, and the figures in the tables above and doc/datasheet.md come from them. Against the run of commit 3e4c05b, only the SFDR and common-mode spread rows moved, because they now come from the record at reltol 3e-4 (design notes, One SFDR record for the transistors and the model). The earlier runs took 486 CPU-minutes (commit 3e4c05b) and 541 (commit b378776) on other machines or under other load, and no earlier commit was run on this machine, so the difference does not measure the change alone. Only documentation changed after commit af3a911. These are benchmarks, not timed tests.
 
-Run time of each bench in that run, as the sum of its runs' wall-clock minutes on the loaded machine (about 550 in all):
+Run time of each bench in the run of commit af3a911, as the sum of its runs' wall-clock minutes from the first to the last file written in each run folder (180 in all, on 8 cores with a load average of up to 12). The sfdr bench runs three ngspice processes at once, so its CPU time is about twice its minutes; for the other benches the two are close.
 
 | Bench | Runs | Minutes | Longest run | Shorter without losing its figure? |
 |---|---|---|---|---|
-| model | 4 | 127 | 32.3 | no: its record and fit deck run side by side at reltol 3e-4, so its CPU time is about twice these minutes, and the sfdr bench's record at 1e-3 reads 1 to 15 dB away from it in the same run |
-| stress | 4 | 79 | 20.4 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
-| offset | 30 | 77 | 3.4 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
-| sfdr | 4 | 61 | 15.8 | no: 16 wake-up samples keep the common-mode drift row, and the record is 64 samples |
-| testmode | 4 | 61 | 16.8 | cut from 52 to 32 samples (8 samples a step) |
-| feedthrough | 4 | 29 | 7.9 | cut from 68 to 44 samples (8 samples a selection) |
-| memory | 4 | 25 | 6.4 | not tried |
-| loop | 4 | 22 | 6.0 | not tried; its transient is 204 s of the 240 s of a run at typ on an idle core |
-| wakeup | 4 | 19 | 5.1 | no: it gives the datasheet's wake-up figure |
-| slope | 4 | 19 | 4.9 | not tried |
-| step | 4 | 15 | 3.8 | no: its figures moved when its 12 wake-up samples were cut to 6 |
-| noise | 3 | 14 | 5.8 | not tried |
-| power | 1 | 3 | 3.3 | already short |
-| flow | 1 | 3 | 3.4 | already short |
-| startup | 4 | 0 | 0.1 | already short |
-| sequencer | 1 | 0 | 0.0 | already short |
+| sfdr | 4 | 50.2 | 13.0 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
+| offset | 30 | 33.9 | 1.7 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
+| stress | 4 | 17.5 | 4.5 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
+| testmode | 4 | 15.4 | 4.0 | cut from 52 to 32 samples (8 samples a step) |
+| step | 4 | 11.6 | 3.0 | no: its figures moved when its 12 wake-up samples were cut to 6 |
+| loop | 4 | 10.8 | 2.8 | not tried |
+| feedthrough | 4 | 9.3 | 2.5 | cut from 68 to 44 samples (8 samples a selection) |
+| memory | 4 | 8.8 | 2.3 | not tried |
+| slope | 4 | 7.2 | 1.9 | not tried |
+| noise | 3 | 7.0 | 3.1 | not tried |
+| wakeup | 4 | 5.7 | 1.5 | no: it gives the datasheet's wake-up figure |
+| power | 1 | 1.2 | 1.2 | already short |
+| flow | 1 | 0.8 | 0.8 | already short |
+| startup | 4 | 0.2 | 0.0 | already short |
+| sequencer | 1 | 0.0 | 0.0 | already short |
 
 A faster CMFB, which would have shortened the wake-up of every deck, was tried and not taken (design notes, Shorter wake-up in the benches).
 

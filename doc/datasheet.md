@@ -50,11 +50,11 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/jiahold.toml` in the CI run of commit 3e4c05b, at the four signed-off corners (typ, slow_hot, slow_cold, fast_cold). These do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (design notes, Crossed corners). In every bench the sampling core is its drawn layout (Magic's capacitance extraction with the isolbox diodes added), and every other block is its schematic at transistor level, with junction areas and estimated wire loads. The sequencer is the gate-level netlist of the routed OpenROAD flow, as kit standard cells at transistor level. Rows marked model compare the real-number model with the same transistors.
+Every figure below comes from `signoff run signoff/jiahold.toml` in the CI runs of commits e2a5275 and af3a911, which gave the same figures (README, Checks), at the four signed-off corners (typ, slow_hot, slow_cold, fast_cold). These do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (design notes, Crossed corners). In every bench the sampling core is its drawn layout (Magic's capacitance extraction with the isolbox diodes added), and every other block is its schematic at transistor level, with junction areas and estimated wire loads. The sequencer is the gate-level netlist of the routed OpenROAD flow, as kit standard cells at transistor level. Rows marked model compare the real-number model with the same transistors.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| SFDR, 64-point record, 9.6875 MHz, -1 dBFS (dB) | at least 66 | 90.7 | 94.6 | 92.1 | 108.9 | transistors, extracted core |
+| SFDR, 64-point record, 9.6875 MHz, -1 dBFS (dB) | at least 66 | 105.2 | 93.7 | 96.5 | 105.3 | transistors, extracted core |
 | Settling error 22 ns into hold, 1.0 V step (mV) | at most 0.5 | 0.011 | 0.016 | 0.006 | 0.012 | transistors, extracted core |
 | Output noise at 125 C, estimate from .noise (uV rms) | at most 200 | 170.7 | 160.5 | (as slow_hot) | 185.7 | transistors, extracted core |
 | Differential loop phase margin, worst of 0 and +-0.5 V (deg) | at least 60 | 75.0 | 75.9 | 77.1 | 73.3 | transistors, extracted core |
@@ -71,7 +71,7 @@ Every figure below comes from `signoff run signoff/jiahold.toml` in the CI run o
 | Setup and hold slack, slow and fast with 5% derate (ns) | at least 0 | 14.256, 0.124 | | | | routed netlist, OpenROAD |
 | Route violations | 0 | 0 | | | | routed netlist, OpenROAD |
 
-The model row is met at typ, slow_hot and slow_cold and missed at fast_cold, so it is not signed off. At fast_cold the transistors' third harmonic is about 2 uV, below what the fit resolves, and the model reads a higher SFDR than the transistors there. Use the model for gain, offset, settling, memory, slope and noise studies at every corner, and take SFDR above 100 dB from the transistor figures above.
+The model row is met at typ, slow_hot and slow_cold and missed at fast_cold, so it is not signed off. After four recorded attempts it stands as out of reach. At fast_cold the transistors' third harmonic is about 2 uV, below what the fit resolves, and the model reads a higher SFDR than the transistors there. Use the model for gain, offset, settling, memory, slope and noise studies at every corner, and take SFDR above 100 dB from the transistor figures above.
 
 Project rows of our own, in the same run:
 
@@ -80,7 +80,7 @@ Project rows of our own, in the same run:
 | Settling error over the 30 mismatch samples (mV) | at most 0.5 | 0.0063 (worst sample) | | | |
 | Worst Vgs, Vgd, Vds of every bootstrapped device, 20 ps step (V) | at most 1.5 | 1.320, 1.303, 1.338 | 1.194, 1.180, 1.318 | 1.218, 1.207, 1.370 | 1.447, 1.426, 1.423 |
 | Worst Vgb of the same devices (V) | at most 1.6 | 1.320 | 1.194 | 1.218 | 1.447 |
-| Output common-mode spread over the SFDR record (mV) | at most 1 | 0.55 | 0.39 | 0.28 | 0.78 |
+| Output common-mode spread over the SFDR record (mV) | at most 1 | 0.56 | 0.37 | 0.27 | 0.76 |
 | Wake-up, samples to 0.05 mV of the settled common mode | at most 20 | 16 | 16 | 14 | 17 |
 | First-stage common-mode loop phase margin (deg) | at least 45 | 58.5 | 61.5 | 61.2 | 54.8 |
 | Phase margin of the CMFB reference servo (deg) | at least 45 | 69.7 | 74.6 | 74.0 | 64.0 |
@@ -92,11 +92,11 @@ Project rows of our own, in the same run:
 
 The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
 
-The SFDR at typ is the simulator's figure at reltol 1e-3. The same record at 3e-4, in the model bench, reads 105.2 dB with the third harmonic as its largest spur, and the figures above 95 dB lie near the simulator's numerical floor. The S1 on-resistance comes from signoff/jiahold_core.toml, the core alone at its worst corner.
+The SFDR record runs at reltol 3e-4, and its largest spur is the third harmonic at every corner. The figures above 95 dB lie near the simulator's numerical floor. The S1 on-resistance comes from signoff/jiahold_core.toml, the core alone at its worst corner.
 
 ### Plots
 
-![Spectrum of the SFDR record at typ, its worst corner at reltol 1e-3](sfdr_spectrum.png)
+![Spectrum of the SFDR record at slow_hot, its worst corner](sfdr_spectrum.png)
 
 ![Held output after a +0.5 V sample at typ, and its settling error](step_response.png)
 
@@ -104,7 +104,7 @@ The SFDR at typ is the simulator's figure at reltol 1e-3. The same record at 3e-
 
 ![Drawn sampling core](jh_core.png)
 
-The first three are drawn by `make plots`, with the bin levels from scripts/spectrum.tcl and the gnuplot scripts in scripts/plots, and each names its run in its caption. The step response is the hold of the full-scale sample in the model bench's fit deck, which is the whole SHA with the extracted core. The layout is drawn by scripts/core_png.py from build/layout/jh_core.gds.
+The first three are drawn by `make plots`, with the bin levels from scripts/spectrum.tcl and the gnuplot scripts in scripts/plots, and each names its run in its caption. The step response is the hold of the full-scale sample in the sfdr bench's fit deck, which is the whole SHA with the extracted core. The layout is drawn by scripts/core_png.py from build/layout/jh_core.gds.
 
 ## Operation
 
@@ -140,7 +140,7 @@ model/jh_sha_model.sv is a real-number SystemVerilog model of the held different
 - Hold phase: from HOLD_DELAY after the falling edge, the output slews at SLEW_RATE toward y until SLEW_RATE x SETTLE_TAU is left, then settles exponentially with SETTLE_TAU. It is updated every UPDATE_STEP.
 - Track phase: the differential output is zero, and outp and outn sit at vcm.
 
-The model bench (`signoff sim signoff/jiahold.toml model --corner CORNER`) fits every parameter at a corner and writes them to model_parameters.svh in its run folder, as `localparam real` lines that a testbench can include and pass to the model. The held-value terms come from 52 samples of the whole SHA at pseudo-random levels and input slopes (benches/model/held_fit.sp), the hold phase from four full-scale holds of the same run, and NOISE_RMS from a .noise estimate of the SHA at the corner and its temperature. A testbench must update inp and inn in steps no longer than about 100 ps, because the model takes the input slope from the last two input values, and it should read the output a few picoseconds after the instant of interest, because the output moves in events.
+The sfdr bench (`signoff sim signoff/jiahold.toml sfdr --corner CORNER`) fits every parameter at a corner and writes them to model_parameters.svh in its run folder, as `localparam real` lines that a testbench can include and pass to the model. The held-value terms come from 52 samples of the whole SHA at pseudo-random levels and input slopes (benches/model/held_fit.sp), the hold phase from four full-scale holds of the same run, and NOISE_RMS from a .noise estimate of the SHA at the corner and its temperature. A testbench must update inp and inn in steps no longer than about 100 ps, because the model takes the input slope from the last two input values, and it should read the output a few picoseconds after the instant of interest, because the output moves in events.
 
 ```systemverilog
 `include "model_parameters.svh"
