@@ -9,6 +9,7 @@
 # run leaves the model's figures out, with its reason on stderr.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure_support.tcl]
 
 # Every check below raises an error with its message; the top level decides what it voids
 proc fail {message} {
@@ -70,7 +71,7 @@ proc read_columns {path least} {
             continue
         }
         foreach word $words {
-            if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+            if {![is_number $word]} {
                 fail "$path: '$word' is not a number"
             }
         }
@@ -80,6 +81,14 @@ proc read_columns {path least} {
         fail "$path: [llength $rows] rows, at least $least expected"
     }
     return $rows
+}
+
+# A figure that a deck prints as "name = number" into its log
+proc log_figure {path name {why {}}} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" [read_file $path] -> value] || ![is_number $value]} {
+        fail "$path: no $name$why"
+    }
+    return $value
 }
 
 # DECKS
@@ -200,13 +209,8 @@ if {[catch {
         fail "simulation failed: [join [dict get $failed record] {, }]"
     }
     set transistor [spectrum [list held.txt -bin 31]]
-    set record_log [read_file record.log]
     foreach name {cm_first_v cm_drift_mv} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $record_log -> value]
-                || ![string is double -strict $value]} {
-            fail "record.log: no $name"
-        }
-        dict set common $name $value
+        dict set common $name [log_figure record.log $name]
     }
 } reason]} {
     stop $reason
@@ -231,9 +235,9 @@ if {[catch {
 
     # NOISE
     # noise.sp prints its figure only when its held operating point matches the transient
-    if {![regexp -line {^noise_uv_rms\s*=\s*(\S+)\s*$} [read_file noise.log] -> noise_uv_rms]
-            || ![string is double -strict $noise_uv_rms] || !($noise_uv_rms > 0.0)} {
-        fail "noise.log: no noise_uv_rms, so the noise run's held operating point failed its check"
+    set noise_uv_rms [log_figure noise.log noise_uv_rms ", so the noise run's held operating point failed its check"]
+    if {!($noise_uv_rms > 0.0)} {
+        fail "noise.log: noise_uv_rms is $noise_uv_rms, not above zero"
     }
 
     # FIT
