@@ -457,7 +457,7 @@ The limits read the model rows from the sfdr bench, and the SFDR record was simu
 
 - Change: the sfdr bench is now the command bench that the model bench was (scripts/sfdr_bench.tcl). Its record, benches/sfdr.sp at reltol 3e-4, sets the sfdr and cm_drift rows, and the model is compared on that record. The 1e-3 record is gone.
 - Figures that moved (CI run of commit 3e4c05b against that of commit e2a5275, extracted core): SFDR 90.7, 94.6, 92.1 and 108.9 dB at typ, slow_hot, slow_cold and fast_cold became 105.2, 93.7, 96.5 and 105.3 dB, so the worst corner moved from typ to slow_hot. The common-mode spread over the record went from 0.55, 0.39, 0.28 and 0.78 mV to 0.56, 0.37, 0.27 and 0.76 mV. The model's figures are the same to the printed digit, since its record and fit did not change.
-- A model-side failure no longer voids the transistor rows. The bench prints the record's figures first and fails only when the record fails. A failed fit deck, noise run, fit or model run leaves out only the model's figures, with the reason on stderr. A scratch ``signoff sim signoff/jiahold.toml sfdr --corner typ`` on a copy whose noise deck prints no noise_uv_rms judged sfdr (105.19 dB) and cm_drift (0.556 mV), and reported model_sfdr and model_sndr as not measured, with the reason. ``tests/test_model_fit.tcl`` covers three failures of each kind with a stand-in ngspice.
+- A model-side failure no longer voids the transistor rows. The bench prints the record's figures first and fails only when the record fails. A failed fit deck, noise run, fit or model run leaves out only the model's figures, with the reason on stderr. A scratch ``signoff sim signoff/jiahold.toml sfdr --corner typ`` on a copy whose noise deck prints no noise_uv_rms judged sfdr (105.19 dB) and cm_drift (0.556 mV), and reported model_sfdr and model_sndr as not measured, with the reason. ``tests/test_model_fit.tcl`` covers three failures of each kind with a stand-in ngspice. That test also found that a failed spectrum or fit reached stderr over two lines, with Tcl's 'child process exited abnormally' after the script's own message, because the bench merges the script's stderr into its output. The bench now drops that line, so each failure is one line.
 - Run time: by the earlier runs' arithmetic (the 1e-3 record at about 1/1.7 of the 3e-4 record's 17.7 CPU-minutes a corner), the change saves about 40 CPU-minutes. This was not measured: the CI run of commit af3a911 took 189.0 CPU-minutes in all, but no earlier commit was run on the same machine.
 
 Out-of-reach entries read as paths

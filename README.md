@@ -22,7 +22,7 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/jiahold.toml` of the two CI runs described under Checks, which gave the same figures, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (design notes, Crossed corners).
+Every figure below comes from the `signoff run signoff/jiahold.toml` of the two CI runs described under Checks, which gave the same figures, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
