@@ -176,7 +176,7 @@ which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `t
 
 The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
 
-`.ci/run` in a fresh clone of commit e2a5275 with an empty HOME and `../shared` beside it ran every bench of signoff/jiahold.toml and then failed. signoff 1.6c stopped its spec check at the model_sfdr row with 'File name too long', because the row's out_of_reach in signoff/jiahold.limits.toml holds four sentences where signoff reads the paths of the attempts' records (design notes, Out-of-reach entries read as paths). Its planted faults and signoff/jiahold_core.toml did not run, and CI stays red until the out_of_reach entries name record files. Commit af3a911 adds the four records under signoff/out_of_reach/. `.ci/run` in a fresh clone of it, with the out_of_reach entries of the limits in that clone replaced by `signoff/out_of_reach/model_sfdr_attempt_*.txt` and no `../shared` beside it, passed in 27 min 45 s on 8 cores with 189.0 CPU-minutes (11,268 s user and 75 s system time), with SIGNOFF OPEN on both configurations and only pending items open. Its spec check took 1,386 s and its planted faults 179 s, and all four faults were caught. The spec tables of the two runs are the same in every figure, and the figures in the tables above and doc/datasheet.md come from them. Against the run of commit 3e4c05b, only the SFDR and common-mode spread rows moved, because they now come from the record at reltol 3e-4 (design notes, One SFDR record for the transistors and the model). The earlier runs took 486 CPU-minutes (commit 3e4c05b) and 541 (commit b378776) on other machines or under other load, and no earlier commit was run on this machine, so the difference does not measure the change alone. Only documentation changed after commit af3a911. These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone of commit e2a5275 with an empty HOME and `../shared` beside it ran every bench of signoff/jiahold.toml and then failed. signoff 1.6c stopped its spec check at the model_sfdr row with 'File name too long', because the row's out_of_reach in signoff/jiahold.limits.toml holds four sentences where signoff reads the paths of the attempts' records (design notes, Out-of-reach entries read as paths). Its planted faults and signoff/jiahold_core.toml did not run, and CI stays red until the out_of_reach entries name record files. Commit af3a911 adds the four records under signoff/out_of_reach/. `.ci/run` in a fresh clone of it, with the out_of_reach entries of the limits in that clone replaced by `signoff/out_of_reach/model_sfdr_attempt_*.txt` and no `../shared` beside it, passed in 27 min 45 s on 8 cores with 189.0 CPU-minutes (11,268 s user and 75 s system time), with SIGNOFF OPEN on both configurations and only pending items open. Its spec check took 1,386 s and its planted faults 179 s, and all four faults were caught. The spec tables of the two runs are the same in every figure, and the figures in the tables above and doc/datasheet.md come from them. Against the run of commit 3e4c05b, only the SFDR and common-mode spread rows moved, because they now come from the record at reltol 3e-4 (design notes, One SFDR record for the transistors and the model). The earlier runs took 486 CPU-minutes (commit 3e4c05b) and 541 (commit b378776) on other machines or under other load, and no earlier commit was run on this machine, so the difference does not measure the change alone. After commit af3a911, only documentation changed and, in commit 0ec18b8, the way scripts/sfdr_bench.tcl reads its log figures and checks numbers; the saved simulation outputs of the run of commit e2a5275 at typ, replayed through the changed script, gave the same output byte for byte. CI was not run again after that. These are benchmarks, not timed tests.
 
 Run time of each bench in the run of commit af3a911, as the sum of its runs' wall-clock minutes from the first to the last file written in each run folder (180 in all, on 8 cores with a load average of up to 12). The sfdr bench runs three ngspice processes at once, so its CPU time is about twice its minutes; for the other benches the two are close.
 
