@@ -14,35 +14,12 @@ set crossings [lrange $argv 3 end]
 # CONFIGURATION
 
 # Only the [[corner]] and [[spec]] tables are read, and every include is followed
-proc read_config {path} {
-    if {[catch {open $path r} channel]} {
-        fail "$path: cannot open"
-    }
-    set table {}
-    set entry {}
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {[regexp {^\[\[?([\w.]+)\]\]?} $line -> name]} {
-            if {$table ne ""} {
-                lappend ::tables($table) $entry
-            }
-            set table [expr {[string match {\[\[*} $line] && $name in {corner spec} ? $name : ""}]
-            set entry {}
-        } elseif {[regexp {^include\s*=\s*"([^"]+)"} $line -> included] && $table eq ""} {
-            read_config $included
-        } elseif {$table ne "" && [regexp {^(\w+)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
-            dict set entry $key [string map {\" "" \[ "" \] "" , ""} $value]
-        }
-    }
-    if {$table ne ""} {
-        lappend ::tables($table) $entry
-    }
-    close $channel
+source [file join [file dirname [info script]] config_tables.tcl]
+if {[catch {config_tables $config {corner spec}} found]} {
+    fail $found
 }
-
-set tables(corner) {}
-set tables(spec) {}
-read_config $config
+set tables(corner) [dict get $found corner]
+set tables(spec) [dict get $found spec]
 
 proc corner_of {name} {
     foreach corner $::tables(corner) {

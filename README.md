@@ -156,7 +156,9 @@ The test command is
 make test
 ```
 
-which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, and `tests/test_model_fit.tcl` for the model fits), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the sfdr bench with the model on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
+which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, `tests/test_model_fit.tcl` for the model fits, and `tests/test_signoff_standin.tcl` for the stand-in below), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), runs `signoff run` on each configuration, and then runs the stand-in `scripts/signoff_standin.tcl` on the run of signoff/jiahold.toml. `.ci/run` installs the packages and calls it.
+
+signoff 1.6c stops the spec check of signoff/jiahold.toml at the model_sfdr row, because it reads the row's out_of_reach entries in the locked limits as the paths of record files and they are sentences, and it then refuses every planted fault. These stand in signoff/pending as 'tool:' rows, so the run ends with SIGNOFF OPEN. The stand-in judges no figure itself: it reads the table of rows that signoff writes in the same run before it stops, and signoff's own spec runs on the copies with the planted faults, and it fails when a row that is neither stretch nor pending is not met, or when a fault's row does not fail with the fault (design notes, Out-of-reach entries read as paths). It does not take over signoff's check that the corners cover both ends of temperature and every process. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the sfdr bench with the model on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
 
 `make versions` printed these on the machine of the CI run below:
 
