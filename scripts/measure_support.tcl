@@ -1,8 +1,17 @@
-# Shared by the measurement scripts, each of which defines its own fail proc.
+# Shared by the measurement and check scripts, each of which defines its own fail proc.
 
 # Decimal notation only, because Tcl reads 010 as octal and accepts 0x10, nan and inf
 proc is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+proc read_file {path} {
+    if {[catch {open $path r} channel]} {
+        fail "$path: cannot open"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc parse_arguments {words names} {

@@ -47,15 +47,6 @@ set settle_length 24.5e-9
 source [file join $root benches model held_input.tcl]
 
 # FILES
-proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "$path: cannot open"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

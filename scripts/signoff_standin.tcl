@@ -23,17 +23,9 @@ if {[llength $argv] != 3} {
     fail "usage: signoff_standin.tcl CONFIG RUN_FOLDER PENDING"
 }
 lassign $argv config folder pending_path
+source [file join [file dirname [info script]] measure_support.tcl]
 source [file join [file dirname [info script]] config_tables.tcl]
 package require json
-
-proc read_file {path} {
-    if {[catch {open $path r} channel]} {
-        fail "$path: cannot open"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # CONFIGURATION: the rows with their names and texts, the faults, and the pending rows
 
