@@ -22,7 +22,7 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/jiahold.toml` of the two CI runs described under Checks, which gave the same figures, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
+Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI run of commit ec1efb3 described under Checks, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -62,7 +62,7 @@ Rows of our own, outside the specification:
 | Cubic part of the held error at input slopes of +-S and +-S/2 | at most 10 uV | 1.22 uV | slow_hot |
 | S1 on-resistance over 0.35 V to 0.85 V (signoff/jiahold_core.toml, core alone) | at most 40 ohm | 35.1 ohm | slow_hot |
 
-The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR record runs at reltol 3e-4, and the model is compared on the same record. At 1e-3 the same record read 90.7 dB at typ with numerical spurs (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The largest spur is the third harmonic at every corner. The SFDR figures above 95 dB lie near the simulator's numerical floor and move by up to 0.8 dB between runs with other tolerances. Only the model row and the lvs item of the drawn core (below) stand in `signoff/pending`. The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
+The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR record runs at reltol 3e-4, and the model is compared on the same record. At 1e-3 the same record read 90.7 dB at typ with numerical spurs (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The largest spur is the third harmonic at every corner. The SFDR figures above 95 dB lie near the simulator's numerical floor and move by up to 0.8 dB between runs with other tolerances. `signoff/pending` holds only the model row, the lvs item of the drawn core (below), and the 'tool:' rows of the spec and faults checks, whose place the stand-in under Checks takes. The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
 
 The output common mode needs 17 samples (0.85 us at 20 MS/s) after power-up at fast_cold to settle within 0.05 mV, from a start 85 mV off two samples after power-up (wakeup bench, zero input).
 
@@ -178,27 +178,29 @@ signoff 1.6c stops the spec check of signoff/jiahold.toml at the model_sfdr row,
 
 The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
 
-`.ci/run` in a fresh clone of commit e2a5275 with an empty HOME and `../shared` beside it ran every bench of signoff/jiahold.toml and then failed. signoff 1.6c stopped its spec check at the model_sfdr row with 'File name too long', because the row's out_of_reach in signoff/jiahold.limits.toml holds four sentences where signoff reads the paths of the attempts' records (design notes, Out-of-reach entries read as paths). Its planted faults and signoff/jiahold_core.toml did not run, and CI stays red until the out_of_reach entries name record files. Commit af3a911 adds the four records under signoff/out_of_reach/. `.ci/run` in a fresh clone of it, with the out_of_reach entries of the limits in that clone replaced by `signoff/out_of_reach/model_sfdr_attempt_*.txt` and no `../shared` beside it, passed in 27 min 45 s on 8 cores with 189.0 CPU-minutes (11,268 s user and 75 s system time), with SIGNOFF OPEN on both configurations and only pending items open. Its spec check took 1,386 s and its planted faults 179 s, and all four faults were caught. The spec tables of the two runs are the same in every figure, and the figures in the tables above and doc/datasheet.md come from them. Against the run of commit 3e4c05b, only the SFDR and common-mode spread rows moved, because they now come from the record at reltol 3e-4 (design notes, One SFDR record for the transistors and the model). The earlier runs took 486 CPU-minutes (commit 3e4c05b) and 541 (commit b378776) on other machines or under other load, and no earlier commit was run on this machine, so the difference does not measure the change alone. After commit af3a911, only documentation changed and, in commit 0ec18b8, the way scripts/sfdr_bench.tcl reads its log figures and checks numbers; the saved simulation outputs of the run of commit e2a5275 at typ, replayed through the changed script, gave the same output byte for byte. CI was not run again after that. These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone of commit ec1efb3, with an empty HOME and `../shared` beside it, passed in 28 min 41 s on 8 cores with 195.7 CPU-minutes (11,664 s user and 79 s system time, `/usr/bin/time`), with SIGNOFF OPEN on both configurations and only pending items open, and the stand-in ended with STANDIN PASS: 33 rows, all met but the pending model_sfdr row and the stretch model_sndr row, and all four planted faults caught. Its spec check took 1,435 s and its faults check 184 s. The table of rows is the same, byte for byte, as those of the two earlier runs on this machine: commit e2a5275, where signoff stopped at the model_sfdr row and CI failed before the stand-in existed, and a scratch clone of commit af3a911 with the out_of_reach entries replaced by the records in signoff/out_of_reach/, which passed with 189.0 CPU-minutes. The two passing runs made the same simulations and differ by the stand-in (about a second) and the timing wrapper below, so the 6.7 CPU-minutes between them are most likely the scatter of CPU time on a loaded machine (load average up to 12 on 8 cores, where each ngspice run took about twice its CPU time in elapsed time). That leaves 4.3 CPU-minutes below the 200 that CI allows. The figures in the tables above and doc/datasheet.md come from this run. After commit ec1efb3 only this file, the datasheet, the design notes and the wording of one reason in signoff/pending changed, and CI was not run again. These are benchmarks, not timed tests.
 
-Run time of each bench in the run of commit af3a911, as the sum of its runs' wall-clock minutes from the first to the last file written in each run folder (180 in all, on 8 cores with a load average of up to 12). The sfdr bench runs three ngspice processes at once, so its CPU time is about twice its minutes; for the other benches the two are close.
+CPU time of each bench in the run of commit ec1efb3. ngspice 45's own accounting gives no CPU time (its `rusage cputime` prints the elapsed time), so for this run a wrapper earlier in PATH ran each ngspice process under `/usr/bin/time`, and the times are summed by the run folder. The wrapper is not part of the project or of CI. The 94 ngspice processes took 189.6 CPU-minutes; the other 6.1 are the OpenROAD flow (twice: `make netlist` and the build of the reset fault), Magic, netgen, Icarus Verilog, signoff itself and apt. A run is one corner or mismatch sample; the sfdr bench runs three ngspice processes in each.
 
-| Bench | Runs | Minutes | Longest run | Shorter without losing its figure? |
+| Bench | Runs | CPU-minutes | Longest run | Shorter without losing its figure? |
 |---|---|---|---|---|
-| sfdr | 4 | 50.2 | 13.0 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
-| offset | 30 | 33.9 | 1.7 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
-| stress | 4 | 17.5 | 4.5 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
-| testmode | 4 | 15.4 | 4.0 | cut from 52 to 32 samples (8 samples a step) |
-| step | 4 | 11.6 | 3.0 | no: its figures moved when its 12 wake-up samples were cut to 6 |
-| loop | 4 | 10.8 | 2.8 | not tried |
-| feedthrough | 4 | 9.3 | 2.5 | cut from 68 to 44 samples (8 samples a selection) |
-| memory | 4 | 8.8 | 2.3 | not tried |
-| slope | 4 | 7.2 | 1.9 | not tried |
-| noise | 3 | 7.0 | 3.1 | not tried |
-| wakeup | 4 | 5.7 | 1.5 | no: it gives the datasheet's wake-up figure |
+| sfdr | 4 | 66.7 | 17.5 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
+| offset | 30 | 29.5 | 1.2 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
+| stress | 4 | 19.0 | 4.8 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
+| testmode | 4 | 17.0 | 4.4 | cut from 52 to 32 samples (8 samples a step) |
+| feedthrough | 4 | 10.2 | 2.7 | cut from 68 to 44 samples (8 samples a selection) |
+| memory | 4 | 9.3 | 2.4 | not tried |
+| slope | 4 | 7.0 | 1.8 | not tried |
+| loop | 4 | 6.7 | 1.7 | not tried |
+| wakeup | 4 | 6.4 | 1.7 | no: it gives the datasheet's wake-up figure |
+| step | 4 | 5.2 | 1.3 | no: its figures moved when its 12 wake-up samples were cut to 6 |
+| noise | 3 | 4.8 | 2.0 | not tried |
 | power | 1 | 1.2 | 1.2 | already short |
-| flow | 1 | 0.8 | 0.8 | already short |
 | startup | 4 | 0.2 | 0.0 | already short |
-| sequencer | 1 | 0.0 | 0.0 | already short |
+| core_ron (signoff/jiahold_core.toml) | 4 | 0.3 | 0.1 | already short |
+| loop with the miller_quarter fault | 4 | 5.9 | 1.6 | made by signoff's faults check |
+| startup with the bias_no_kick fault | 4 | 0.2 | 0.0 | made by signoff's faults check |
+| sequencer, flow, and the two sequencer faults | | not measured | | Icarus Verilog and OpenROAD, no ngspice |
 
 A faster CMFB, which would have shortened the wake-up of every deck, was tried and not taken (design notes, Shorter wake-up in the benches).
 
