@@ -60,6 +60,7 @@ proc config_tables {path names {tables {}}} {
     set lines [split [read $channel] \n]
     close $channel
     set table ""
+    set top 1
     set entry {}
     set number 0
     set pending ""
@@ -91,6 +92,7 @@ proc config_tables {path names {tables {}}} {
                 dict lappend tables $table $entry
             }
             set table [expr {$double ne "" && $name in $names ? $name : ""}]
+            set top 0
             set entry {}
             continue
         }
@@ -110,7 +112,7 @@ proc config_tables {path names {tables {}}} {
         if {![regexp {^\s*(#.*)?$} $rest]} {
             config_refuse $path $number "text after the value"
         }
-        if {$key eq "include" && $table eq ""} {
+        if {$key eq "include" && $top} {
             foreach included [expr {[string index [string trimleft $text] 0] eq "\[" ? $value : [list $value]}] {
                 set tables [config_tables $included $names $tables]
             }

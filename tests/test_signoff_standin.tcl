@@ -119,6 +119,12 @@ check_refused "garbled report" [standin [variant report_garbled $gain_report {"\
 check_refused "no spec items" [standin [variant report_no_items $gain_report {"\"items\"" "\"entries\""}]] "halved_gain/run/report.json: no items of the spec check"
 check_refused "no fault item" [standin [variant report_no_item $gain_report {"\"name\": \"gain\"" "\"name\": \"gains\""}]] "halved_gain/run/report.json: no item gain"
 check_refused "nameless item" [standin [variant report_nameless $gain_report {"\"name\": \"gain\", " ""}]] "an item of the spec check has no name or status"
+set garbled_config [file join $work garbled.toml]
+write $garbled_config "[read_text $config]\nfails spec:gain\n"
+check_refused "garbled configuration" [run $garbled_config [variant garbled_config "" {}] $pending] "garbled.toml:30: not a header or a key = value line"
+set open_array [file join $work open_array.toml]
+write $open_array "[read_text $config]\nfails = \[\"spec:gain\",\n"
+check_refused "open array" [run $open_array [variant open_array "" {}] $pending] "open_array.toml:30: an array is not closed"
 check_refused "usage" [run $config] usage
 
 puts "$passed passed, $failed failed"
