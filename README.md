@@ -22,7 +22,7 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI run of commit ec1efb3 described under Checks, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
+Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI run of commit bb4c96f described under Checks, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -178,29 +178,29 @@ signoff 1.6c stops the spec check of signoff/jiahold.toml at the model_sfdr row,
 
 The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
 
-`.ci/run` in a fresh clone of commit ec1efb3, with an empty HOME and `../shared` beside it, passed in 28 min 41 s on 8 cores with 195.7 CPU-minutes (11,664 s user and 79 s system time, `/usr/bin/time`), with SIGNOFF OPEN on both configurations and only pending items open, and the stand-in ended with STANDIN PASS: 33 rows, all met but the pending model_sfdr row and the stretch model_sndr row, and all four planted faults caught. Its spec check took 1,435 s and its faults check 184 s. The table of rows is the same, byte for byte, as those of the two earlier runs on this machine: commit e2a5275, where signoff stopped at the model_sfdr row and CI failed before the stand-in existed, and a scratch clone of commit af3a911 with the out_of_reach entries replaced by the records in signoff/out_of_reach/, which passed with 189.0 CPU-minutes. The two passing runs made the same simulations and differ by the stand-in (about a second) and the timing wrapper below, so the 6.7 CPU-minutes between them are most likely the scatter of CPU time on a loaded machine (load average up to 12 on 8 cores, where each ngspice run took about twice its CPU time in elapsed time). That leaves 4.3 CPU-minutes below the 200 that CI allows. The figures in the tables above and doc/datasheet.md come from this run. After commit ec1efb3 only this file, the datasheet, the design notes and the wording of one reason in signoff/pending changed, and CI was not run again. These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone of commit bb4c96f, with an empty HOME and `../shared` beside it, passed in 32 min 1 s on 8 cores with SIGNOFF OPEN on both configurations and only pending items open, and the stand-in ended with STANDIN PASS: 33 rows, all met but the pending model_sfdr row, and all four planted faults caught. Its spec check took 1,592 s and its faults check 217 s. It took 216.2 CPU-minutes (12,881 s user and 90 s system time, `/usr/bin/time`), which is over the 200 CPU-minutes that CI allows. The same run of commit ec1efb3, one commit earlier and with the same simulations, took 195.7 CPU-minutes (11,664 s user and 79 s system, 28 min 41 s), and a scratch run of commit af3a911 took 189.0. The table of rows is the same, byte for byte, in all three runs and in the failed run of commit e2a5275 (design notes, Out-of-reach entries read as paths). The same ngspice processes took 2 % less to 34 % more CPU time in the run of commit bb4c96f than in that of ec1efb3, 14 % more on average, so the CPU time of a whole run scatters by about a tenth on this machine, and the project sits at the edge of its budget. The levers that remain are fewer transistors in every bench (design review, Q5, not built: 414 of about 560 transistors are in the 23 bootstrap cells, whose enable inverters and delay stage would be shared once a phase) and the shorter deck lengths listed as not tried below; none was taken in these runs. The figures in the tables above and doc/datasheet.md come from the run of commit bb4c96f. After it only this file, the datasheet, the design notes and the wording of one reason in signoff/pending changed, and CI was not run again. These are benchmarks, not timed tests.
 
-CPU time of each bench in the run of commit ec1efb3. ngspice 45's own accounting gives no CPU time (its `rusage cputime` prints the elapsed time), so for this run a wrapper earlier in PATH ran each ngspice process under `/usr/bin/time`, and the times are summed by the run folder. The wrapper is not part of the project or of CI. The 94 ngspice processes took 189.6 CPU-minutes; the other 6.1 are the OpenROAD flow (twice: `make netlist` and the build of the reset fault), Magic, netgen, Icarus Verilog, signoff itself and apt. A run is one corner or mismatch sample; the sfdr bench runs three ngspice processes in each.
+CPU time of each bench in the runs of commits bb4c96f and ec1efb3. ngspice 45's own accounting gives no CPU time (its `rusage cputime` prints the elapsed time), so for these runs a wrapper earlier in PATH ran each ngspice process under `/usr/bin/time`, and the times are summed by the run folder. The wrapper is not part of the project or of CI. The 94 ngspice processes took 209.4 and 189.6 CPU-minutes; the other 6.8 and 6.1 are the OpenROAD flow (twice: `make netlist` and the build of the reset fault), Magic, netgen, Icarus Verilog, signoff itself and apt. A run is one corner or mismatch sample; the sfdr bench runs three ngspice processes in each, of which the record and the fit deck take about 7.5 CPU-minutes each.
 
-| Bench | Runs | CPU-minutes | Longest run | Shorter without losing its figure? |
-|---|---|---|---|---|
-| sfdr | 4 | 66.7 | 17.5 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
-| offset | 30 | 29.5 | 1.2 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
-| stress | 4 | 19.0 | 4.8 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
-| testmode | 4 | 17.0 | 4.4 | cut from 52 to 32 samples (8 samples a step) |
-| feedthrough | 4 | 10.2 | 2.7 | cut from 68 to 44 samples (8 samples a selection) |
-| memory | 4 | 9.3 | 2.4 | not tried |
-| slope | 4 | 7.0 | 1.8 | not tried |
-| loop | 4 | 6.7 | 1.7 | not tried |
-| wakeup | 4 | 6.4 | 1.7 | no: it gives the datasheet's wake-up figure |
-| step | 4 | 5.2 | 1.3 | no: its figures moved when its 12 wake-up samples were cut to 6 |
-| noise | 3 | 4.8 | 2.0 | not tried |
-| power | 1 | 1.2 | 1.2 | already short |
-| startup | 4 | 0.2 | 0.0 | already short |
-| core_ron (signoff/jiahold_core.toml) | 4 | 0.3 | 0.1 | already short |
-| loop with the miller_quarter fault | 4 | 5.9 | 1.6 | made by signoff's faults check |
-| startup with the bias_no_kick fault | 4 | 0.2 | 0.0 | made by signoff's faults check |
-| sequencer, flow, and the two sequencer faults | | not measured | | Icarus Verilog and OpenROAD, no ngspice |
+| Bench | Runs | CPU-minutes (bb4c96f) | CPU-minutes (ec1efb3) | Longest run (bb4c96f) | Shorter without losing its figure? |
+|---|---|---|---|---|---|
+| sfdr | 4 | 73.4 | 66.7 | 19.0 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
+| offset | 30 | 31.3 | 29.5 | 1.2 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
+| stress | 4 | 21.2 | 19.0 | 5.5 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
+| testmode | 4 | 18.0 | 17.0 | 4.7 | cut from 52 to 32 samples (8 samples a step) |
+| feedthrough | 4 | 10.9 | 10.2 | 2.9 | cut from 68 to 44 samples (8 samples a selection) |
+| memory | 4 | 10.8 | 9.3 | 2.8 | not tried |
+| slope | 4 | 8.7 | 7.0 | 2.3 | not tried |
+| loop | 4 | 7.2 | 6.7 | 1.9 | not tried |
+| wakeup | 4 | 7.1 | 6.4 | 1.8 | no: it gives the datasheet's wake-up figure |
+| step | 4 | 6.1 | 5.2 | 1.6 | no: its figures moved when its 12 wake-up samples were cut to 6 |
+| noise | 3 | 5.4 | 4.8 | 2.2 | not tried |
+| power | 1 | 1.2 | 1.2 | 1.2 | already short |
+| startup | 4 | 0.2 | 0.2 | 0.1 | already short |
+| core_ron (signoff/jiahold_core.toml) | 4 | 0.4 | 0.3 | 0.1 | already short |
+| loop with the miller_quarter fault | 4 | 7.1 | 5.9 | 1.8 | made by signoff's faults check |
+| startup with the bias_no_kick fault | 4 | 0.2 | 0.2 | 0.1 | made by signoff's faults check |
+| sequencer, flow, and the two sequencer faults | | not measured | not measured | | Icarus Verilog and OpenROAD, no ngspice |
 
 A faster CMFB, which would have shortened the wake-up of every deck, was tried and not taken (design notes, Shorter wake-up in the benches).
 
