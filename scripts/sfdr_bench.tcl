@@ -193,6 +193,21 @@ proc fit {mode path} {
     return [script_figures model_fit.tcl $mode [list $path]]
 }
 
+# The real-number model run by Icarus over POINTS samples, its record written to output
+proc model_record {points cycles noise output} {
+    global root
+    set sources [list [file join $root model jh_sha_model.sv] [file join $root benches model jh_sha_model_tb.sv]]
+    set arguments [list -g2012 -I . -o model.vvp -Pjh_sha_model_tb.POINTS=$points \
+        -Pjh_sha_model_tb.CYCLES=$cycles -Pjh_sha_model_tb.NOISE_ON=$noise {*}$sources]
+    if {[catch {exec iverilog {*}$arguments 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    if {[catch {exec vvp -n model.vvp 2>@1} message] || ![string match "*record_points = $points*" $message]} {
+        fail "vvp: $message"
+    }
+    file rename -force model_record.txt $output
+}
+
 # TRANSISTOR FIGURES
 # The record's spectrum and the common mode that benches/sfdr.sp prints over its 64 samples
 if {[catch {
@@ -292,20 +307,6 @@ if {[catch {
     write_file model_parameters.svh $text
 
     # MODEL RECORDS
-    proc model_record {points cycles noise output} {
-        global root
-        set sources [list [file join $root model jh_sha_model.sv] [file join $root benches model jh_sha_model_tb.sv]]
-        set arguments [list -g2012 -I . -o model.vvp -Pjh_sha_model_tb.POINTS=$points \
-            -Pjh_sha_model_tb.CYCLES=$cycles -Pjh_sha_model_tb.NOISE_ON=$noise {*}$sources]
-        if {[catch {exec iverilog {*}$arguments 2>@1} message]} {
-            fail "iverilog: $message"
-        }
-        if {[catch {exec vvp -n model.vvp 2>@1} message] || ![string match "*record_points = $points*" $message]} {
-            fail "vvp: $message"
-        }
-        file rename -force model_record.txt $output
-    }
-
     # The 4096-point record takes a prime number of cycles near 9.6875 MHz, so every sample
     # falls on a new phase of the tone
     model_record 64 31 0 model_64.txt
