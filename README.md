@@ -178,7 +178,7 @@ signoff 1.6c stops the spec check of signoff/jiahold.toml at the model_sfdr row,
 
 The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
 
-`.ci/run` in a fresh clone of commit bb4c96f, with an empty HOME and `../shared` beside it, passed in 32 min 1 s on 8 cores with SIGNOFF OPEN on both configurations and only pending items open, and the stand-in ended with STANDIN PASS: 33 rows, all met but the pending model_sfdr row, and all four planted faults caught. Its spec check took 1,592 s and its faults check 217 s. It took 216.2 CPU-minutes (12,881 s user and 90 s system time, `/usr/bin/time`), which is over the 200 CPU-minutes that CI allows. The same run of commit ec1efb3, one commit earlier and with the same simulations, took 195.7 CPU-minutes (11,664 s user and 79 s system, 28 min 41 s), and a scratch run of commit af3a911 took 189.0. The table of rows is the same, byte for byte, in all three runs and in the failed run of commit e2a5275 (design notes, Out-of-reach entries read as paths). The same ngspice processes took 2 % less to 34 % more CPU time in the run of commit bb4c96f than in that of ec1efb3, 14 % more on average, so the CPU time of a whole run scatters by about a tenth on this machine, and the project sits at the edge of its budget. The levers that remain are fewer transistors in every bench (design review, Q5, not built: 414 of about 560 transistors are in the 23 bootstrap cells, whose enable inverters and delay stage would be shared once a phase) and the shorter deck lengths listed as not tried below; none was taken in these runs. The figures in the tables above and doc/datasheet.md come from the run of commit bb4c96f. After it only this file, the datasheet, the design notes and the wording of one reason in signoff/pending changed, and CI was not run again. These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone of commit bb4c96f, with an empty HOME and `../shared` beside it, passed in 32 min 1 s on 8 cores with SIGNOFF OPEN on both configurations and only pending items open, and the stand-in ended with STANDIN PASS: 33 rows, all met but the pending model_sfdr row, and all four planted faults caught. Its spec check took 1,592 s and its faults check 217 s. It took 216.2 CPU-minutes (12,881 s user and 90 s system time, `/usr/bin/time`), which is over the 200 CPU-minutes that CI allows. The same run of commit ec1efb3, one commit earlier and with the same simulations, took 195.7 CPU-minutes (11,664 s user and 79 s system, 28 min 41 s), and a scratch run of commit af3a911 took 189.0. The table of rows is the same, byte for byte, in all three runs and in the failed run of commit e2a5275 (design notes, Out-of-reach entries read as paths). The same ngspice processes took 2 % less to 34 % more CPU time in the run of commit bb4c96f than in that of ec1efb3, 14 % more on average, so the CPU time of a whole run scatters by about a tenth on this machine, and the project sits at the edge of its budget. The levers that remain are fewer transistors in every bench (design review, Q5, not built: 414 of about 560 transistors are in the 23 bootstrap cells, whose enable inverters and delay stage would be shared once a phase) and the shorter deck lengths listed as not tried below; none was taken in these runs. The figures in the tables above and doc/datasheet.md come from the run of commit bb4c96f. After it only this file, the datasheet, the design notes and the wording of one reason in signoff/pending changed, and, in commit 4dc60db, scripts/sfdr_bench.tcl defines its model_record procedure at the top level instead of inside the model block; the saved simulation outputs of that run at typ, replayed through the changed script, gave the same output and model parameters byte for byte. CI was not run again. These are benchmarks, not timed tests.
 
 CPU time of each bench in the runs of commits bb4c96f and ec1efb3. ngspice 45's own accounting gives no CPU time (its `rusage cputime` prints the elapsed time), so for these runs a wrapper earlier in PATH ran each ngspice process under `/usr/bin/time`, and the times are summed by the run folder. The wrapper is not part of the project or of CI. The 94 ngspice processes took 209.4 and 189.6 CPU-minutes; the other 6.8 and 6.1 are the OpenROAD flow (twice: `make netlist` and the build of the reset fault), Magic, netgen, Icarus Verilog, signoff itself and apt. A run is one corner or mismatch sample; the sfdr bench runs three ngspice processes in each, of which the record and the fit deck take about 7.5 CPU-minutes each.
 
