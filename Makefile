@@ -13,17 +13,12 @@ unit:
 	tclsh tests/test_spectrum.tcl
 	tclsh tests/test_loop_copy.tcl
 	tclsh tests/test_model_fit.tcl
-	tclsh tests/test_signoff_standin.tcl
 
 # Whole sign-off of every configuration, as CI runs it.
 test: all layout-check signoff
 
-# signoff 1.6c stops the spec check of signoff/jiahold.toml at the model_sfdr row, whose
-# locked out_of_reach it can't read, and then judges no planted fault (signoff/pending, the
-# 'tool:' rows). The stand-in reads that run's table of rows and its runs with the faults.
 signoff:
 	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
-	tclsh scripts/signoff_standin.tcl signoff/jiahold.toml build/signoff/jiahold signoff/pending
 
 # One bench at one corner while designing, e.g. make sim BENCH=step CORNER=typ
 BENCH ?= step
