@@ -451,6 +451,7 @@ The CI run of commit 3e4c05b passed in 81 min 10 s with 486 CPU-minutes of user 
 - The 30 minutes that the specification aims at allow about 200 CPU-minutes on 8 cores, and the model bench alone takes three quarters of that. By this analysis the aim is out of reach with the present benches. The offset deck saved about 20 CPU-minutes (Offset deck), and the levers that remain are small against the gap: the wake-up of the step, feedthrough, memory and slope decks would give about 15 more (Shorter wake-up in the benches), and the accurate stress deck costs about 20 (Stress peaks at a 20 ps step).
 
 - Later runs on this machine (README, Checks): 189.0 CPU-minutes for commit af3a911, 195.7 for commit ec1efb3 and 216.2 for commit bb4c96f, with the same simulations and the same table of rows. Each ngspice process was timed under ``/usr/bin/time`` in the last two, and the same process took 2 % less to 34 % more CPU time in the later one, 14 % more on average. Cause: the CPU time of one run on this shared machine scatters by about a tenth, and the design's benches sit at the budget, so one run of three was over it. Not repaired: the lever that is large enough is fewer transistors in every bench (design review, Q5), which changes the bootstrap cells and the drawn core.
+- The CI run of commit 86fbc84, with the same simulations and figures, took 433.2 CPU-minutes on an Intel Xeon at 2.0 GHz with 8 virtual CPUs under KVM; each bench took 1.6 to 2.4 times its CPU time in the run of commit bb4c96f. Cause: the machine, not the benches. Not repaired, for the reason above.
 
 One SFDR record for the transistors and the model
 -------------------------------------------------
@@ -465,11 +466,4 @@ The limits read the model rows from the sfdr bench, and the SFDR record was simu
 Out-of-reach entries read as paths
 ----------------------------------
 
-The CI run of commit e2a5275 ran every bench and then stopped the spec check of signoff/jiahold.toml with 'signoff itself failed (OSError(36, 'File name too long'))', and each planted fault with 'spec does not run without the fault either'.
-
-- Cause: signoff 1.6c reads each entry of a row's out_of_reach as the path of an attempt's record (signoff/checks/spec.py, ``job.paths(row.out_of_reach, ...)``), and it needs three different, non-empty files. The model_sfdr row of signoff/jiahold.limits.toml gives four sentences that describe the attempts. The first is longer than a file name may be, so the path check raised an error that signoff does not catch. By the same source (not run), a shorter sentence would have stopped the check as well, as a file that does not exist.
-- The rows after model_sfdr were not judged in that run, and the faults check refused every fault, because it compares with the clean run's spec check and that one had crashed.
-- With the out_of_reach entries replaced by ``signoff/out_of_reach/model_sfdr_attempt_*.txt`` in a scratch clone of commit af3a911, where the four records are, ``.ci/run`` passed with SIGNOFF OPEN and model_sfdr noted as out of reach. The limits file itself stays equal to the locked one.
-- Fix in the project, since the signoff command is not edited: the crash stands in signoff/pending as ``jiahold:spec:run``, and each refused fault as ``jiahold:faults:NAME``, all as 'tool:' rows, and ``make signoff`` runs scripts/signoff_standin.tcl after signoff. The stand-in judges no figure itself. It reads two things that signoff writes in the same run before it stops: the table of rows (spec/table.md), with every row's status, and the spec run on each copy with a planted fault (faults/NAME/run/report.json), which the faults check makes before it looks at the clean run. Every row must be met unless it is a stretch row or has its own pending row, and each fault's row must fail with the fault and be met without it. A missing or unread file, line, status, row or item stops it with exit 2. It was run on the output of the CI run of commit e2a5275, and in the CI runs of commits ec1efb3 and bb4c96f as part of ``make signoff``; each time it read 33 rows and caught all four faults, and ``tests/test_signoff_standin.tcl`` covers it on a small case in tests/cases/signoff_standin with one change at a time.
-- What the stand-in does not take over: signoff's checks inside the judging of a row (that a row measured at fewer corners than the configuration has gives its own corners and reason) and its last spec item, that the corners reach both ends of temperature and every process. No row or corner of signoff/jiahold.toml and its limits changed since the scratch run above, where signoff judged all of these and passed them. The configuration signoff/jiahold_core.toml does not read the locked limits and is judged by signoff in full.
-- The cost is about a second of run time: the stand-in and its test read small files, and signoff's runs with the faults are the ones that it makes anyway.
+The model_sfdr row of signoff/jiahold.limits.toml names its four attempt records, signoff/out_of_reach/model_sfdr_attempt_1.txt to model_sfdr_attempt_4.txt, in its out_of_reach, and signoff 1.6c reads each entry as the path of a record file, which must exist and not be empty.

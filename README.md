@@ -22,7 +22,7 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI run of commit bb4c96f described under Checks, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
+Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI run of commit 86fbc84 described under Checks, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -62,7 +62,7 @@ Rows of our own, outside the specification:
 | Cubic part of the held error at input slopes of +-S and +-S/2 | at most 10 uV | 1.22 uV | slow_hot |
 | S1 on-resistance over 0.35 V to 0.85 V (signoff/jiahold_core.toml, core alone) | at most 40 ohm | 35.1 ohm | slow_hot |
 
-The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR record runs at reltol 3e-4, and the model is compared on the same record. At 1e-3 the same record read 90.7 dB at typ with numerical spurs (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The largest spur is the third harmonic at every corner. The SFDR figures above 95 dB lie near the simulator's numerical floor and move by up to 0.8 dB between runs with other tolerances. `signoff/pending` holds only the model row, the lvs item of the drawn core (below), and the 'tool:' rows of the spec and faults checks, whose place the stand-in under Checks takes. The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
+The noise row is met at every process corner at 125 C, with 170.7 uV at typ, 160.5 uV at slow_hot and 185.7 uV at fast_cold. Its sampled part is 85 to 97 uV and its hold-phase part 136 to 158 uV. The SFDR record runs at reltol 3e-4, and the model is compared on the same record. At 1e-3 the same record read 90.7 dB at typ with numerical spurs (design notes, Numerical spurs in the SFDR record at reltol 1e-3). The largest spur is the third harmonic at every corner. The SFDR figures above 95 dB lie near the simulator's numerical floor and move by up to 0.8 dB between runs with other tolerances. `signoff/pending` holds only the model row and the lvs item of the drawn core (below). The stress figures come from a uniform 20 ps step, which reads the peaks of the bootstrap drivers up to 61 mV low. Scratch runs of a deck with steps of at most 5 ps at every clk edge read 1.453 V at worst (Vgs and Vgb at fast_cold), so every stress row is still met. That deck takes about 1.4 times as long and has not run in CI yet (design notes, Stress peaks at a 20 ps step).
 
 The output common mode needs 17 samples (0.85 us at 20 MS/s) after power-up at fast_cold to settle within 0.05 mV, from a start 85 mV off two samples after power-up (wakeup bench, zero input).
 
@@ -156,9 +156,9 @@ The test command is
 make test
 ```
 
-which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, `tests/test_model_fit.tcl` for the model fits, and `tests/test_signoff_standin.tcl` for the stand-in below), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), runs `signoff run` on each configuration, and then runs the stand-in `scripts/signoff_standin.tcl` on the run of signoff/jiahold.toml. `.ci/run` installs the packages and calls it.
+which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, and `tests/test_model_fit.tcl` for the model fits), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it.
 
-signoff 1.6c stops the spec check of signoff/jiahold.toml at the model_sfdr row, because it reads the row's out_of_reach entries in the locked limits as the paths of record files and they are sentences, and it then refuses every planted fault. These stand in signoff/pending as 'tool:' rows, so the run ends with SIGNOFF OPEN. The stand-in judges no figure itself: it reads the table of rows that signoff writes in the same run before it stops, and signoff's own spec runs on the copies with the planted faults, and it fails when a row that is neither stretch nor pending is not met, or when a fault's row does not fail with the fault (design notes, Out-of-reach entries read as paths). It does not take over signoff's check that the corners cover both ends of temperature and every process. One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the sfdr bench with the model on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
+One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the sfdr bench with the model on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
 
 `make versions` printed these on the machine of the CI run below:
 
@@ -178,28 +178,28 @@ signoff 1.6c stops the spec check of signoff/jiahold.toml at the model_sfdr row,
 
 The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
 
-`.ci/run` in a fresh clone of commit bb4c96f, with an empty HOME and `../shared` beside it, passed in 32 min 1 s on 8 cores with SIGNOFF OPEN on both configurations and only pending items open, and the stand-in ended with STANDIN PASS: 33 rows, all met but the pending model_sfdr row, and all four planted faults caught. Its spec check took 1,592 s and its faults check 217 s. It took 216.2 CPU-minutes (12,881 s user and 90 s system time, `/usr/bin/time`), which is over the 200 CPU-minutes that CI allows. The same run of commit ec1efb3, one commit earlier and with the same simulations, took 195.7 CPU-minutes (11,664 s user and 79 s system, 28 min 41 s), and a scratch run of commit af3a911 took 189.0. The table of rows is the same, byte for byte, in all three runs and in the failed run of commit e2a5275 (design notes, Out-of-reach entries read as paths). The same ngspice processes took 2 % less to 34 % more CPU time in the run of commit bb4c96f than in that of ec1efb3, 14 % more on average, so the CPU time of a whole run scatters by about a tenth on this machine, and the project sits at the edge of its budget. The levers that remain are fewer transistors in every bench (design review, Q5, not built: 414 of about 560 transistors are in the 23 bootstrap cells, whose enable inverters and delay stage would be shared once a phase) and the shorter deck lengths listed as not tried below; none was taken in these runs. The figures in the tables above and doc/datasheet.md come from the run of commit bb4c96f. After it only this file, the datasheet, the design notes and the wording of one reason in signoff/pending changed, and, in commit 4dc60db, scripts/sfdr_bench.tcl defines its model_record procedure at the top level instead of inside the model block; the saved simulation outputs of that run at typ, replayed through the changed script, gave the same output and model parameters byte for byte. CI was not run again. These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone of commit 86fbc84, with an empty HOME and `../shared` beside it, passed in 64 min 11 s on 8 cores with SIGNOFF OPEN on both configurations and only pending items open. signoff judged every row and every planted fault itself: the spec check of signoff/jiahold.toml passed 31 of its 32 items in 3,267 s, with model_sfdr unmet and noted as out of reach with its four records, and the faults check caught all four planted faults in 427 s. It took 433.2 CPU-minutes (25,864 s user and 126 s system time, `/usr/bin/time`), more than twice the 200 CPU-minutes that CI allows. The run of commit bb4c96f ran the same simulations in 216.2 CPU-minutes, and every figure is the same to the printed digit; in this run each bench took 1.6 to 2.4 times its CPU time, 2.0 times in all, on an Intel Xeon at 2.0 GHz with 8 virtual CPUs under KVM. The processor of the earlier run was not recorded. The runs of commits ec1efb3 and af3a911 took 195.7 and 189.0 CPU-minutes. So the CPU time of a whole run depends on the machine at least as much as on the benches, and the project is over its budget on this machine. The levers that remain are fewer transistors in every bench (design review, Q5, not built: 414 of about 560 transistors are in the 23 bootstrap cells, whose enable inverters and delay stage would be shared once a phase) and the shorter deck lengths listed as not tried below; none was taken in these runs. The figures in the tables above and doc/datasheet.md come from the run of commit 86fbc84. These are benchmarks, not timed tests.
 
-CPU time of each bench in the runs of commits bb4c96f and ec1efb3. ngspice 45's own accounting gives no CPU time (its `rusage cputime` prints the elapsed time), so for these runs a wrapper earlier in PATH ran each ngspice process under `/usr/bin/time`, and the times are summed by the run folder. The wrapper is not part of the project or of CI. The 94 ngspice processes took 209.4 and 189.6 CPU-minutes; the other 6.8 and 6.1 are the OpenROAD flow (twice: `make netlist` and the build of the reset fault), Magic, netgen, Icarus Verilog, signoff itself and apt. A run is one corner or mismatch sample; the sfdr bench runs three ngspice processes in each, of which the record and the fit deck take about 7.5 CPU-minutes each.
+CPU time of each bench in the runs of commits 86fbc84 and bb4c96f. ngspice 45's own accounting gives no CPU time (its `rusage cputime` prints the elapsed time), so for these runs a wrapper earlier in PATH ran each ngspice process under `/usr/bin/time`, and the times are summed by the run folder. The wrapper is not part of the project or of CI. The 94 ngspice processes took 420.4 and 209.4 CPU-minutes; the other 12.8 and 6.8 are the OpenROAD flow (twice: `make netlist` and the build of the reset fault), Magic, netgen, Icarus Verilog, signoff itself and apt. A run is one corner or mismatch sample; the sfdr bench runs three ngspice processes in each, of which the record and the fit deck took 14.7 to 16.4 CPU-minutes each in the run of commit 86fbc84.
 
-| Bench | Runs | CPU-minutes (bb4c96f) | CPU-minutes (ec1efb3) | Longest run (bb4c96f) | Shorter without losing its figure? |
+| Bench | Runs | CPU-minutes (86fbc84) | CPU-minutes (bb4c96f) | Longest run (86fbc84) | Shorter without losing its figure? |
 |---|---|---|---|---|---|
-| sfdr | 4 | 73.4 | 66.7 | 19.0 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
-| offset | 30 | 31.3 | 29.5 | 1.2 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
-| stress | 4 | 21.2 | 19.0 | 5.5 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
-| testmode | 4 | 18.0 | 17.0 | 4.7 | cut from 52 to 32 samples (8 samples a step) |
-| feedthrough | 4 | 10.9 | 10.2 | 2.9 | cut from 68 to 44 samples (8 samples a selection) |
-| memory | 4 | 10.8 | 9.3 | 2.8 | not tried |
-| slope | 4 | 8.7 | 7.0 | 2.3 | not tried |
-| loop | 4 | 7.2 | 6.7 | 1.9 | not tried |
-| wakeup | 4 | 7.1 | 6.4 | 1.8 | no: it gives the datasheet's wake-up figure |
-| step | 4 | 6.1 | 5.2 | 1.6 | no: its figures moved when its 12 wake-up samples were cut to 6 |
-| noise | 3 | 5.4 | 4.8 | 2.2 | not tried |
-| power | 1 | 1.2 | 1.2 | 1.2 | already short |
-| startup | 4 | 0.2 | 0.2 | 0.1 | already short |
-| core_ron (signoff/jiahold_core.toml) | 4 | 0.4 | 0.3 | 0.1 | already short |
-| loop with the miller_quarter fault | 4 | 7.1 | 5.9 | 1.8 | made by signoff's faults check |
-| startup with the bias_no_kick fault | 4 | 0.2 | 0.2 | 0.1 | made by signoff's faults check |
+| sfdr | 4 | 138.2 | 73.4 | 36.0 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
+| offset | 30 | 65.6 | 31.3 | 2.4 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
+| stress | 4 | 48.6 | 21.2 | 12.6 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
+| testmode | 4 | 35.3 | 18.0 | 9.2 | cut from 52 to 32 samples (8 samples a step) |
+| feedthrough | 4 | 22.5 | 10.9 | 5.7 | cut from 68 to 44 samples (8 samples a selection) |
+| memory | 4 | 23.3 | 10.8 | 6.3 | not tried |
+| slope | 4 | 18.7 | 8.7 | 5.0 | not tried |
+| loop | 4 | 13.1 | 7.2 | 3.5 | not tried |
+| wakeup | 4 | 16.7 | 7.1 | 4.3 | no: it gives the datasheet's wake-up figure |
+| step | 4 | 11.6 | 6.1 | 3.0 | no: its figures moved when its 12 wake-up samples were cut to 6 |
+| noise | 3 | 8.5 | 5.4 | 3.5 | not tried |
+| power | 1 | 2.7 | 1.2 | 2.7 | already short |
+| startup | 4 | 0.4 | 0.2 | 0.1 | already short |
+| core_ron (signoff/jiahold_core.toml) | 4 | 0.7 | 0.4 | 0.2 | already short |
+| loop with the miller_quarter fault | 4 | 14.0 | 7.1 | 3.8 | made by signoff's faults check |
+| startup with the bias_no_kick fault | 4 | 0.4 | 0.2 | 0.1 | made by signoff's faults check |
 | sequencer, flow, and the two sequencer faults | | not measured | not measured | | Icarus Verilog and OpenROAD, no ngspice |
 
 A faster CMFB, which would have shortened the wake-up of every deck, was tried and not taken (design notes, Shorter wake-up in the benches).
