@@ -13,6 +13,7 @@ unit:
 	tclsh tests/test_spectrum.tcl
 	tclsh tests/test_loop_copy.tcl
 	tclsh tests/test_model_fit.tcl
+	tclsh tests/test_config_tables.tcl
 
 # Whole sign-off of every configuration, as CI runs it.
 test: all layout-check signoff

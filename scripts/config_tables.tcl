@@ -1,7 +1,9 @@
 # Reads the [[table]] entries of a signoff configuration, following every include, for the
 # project's scripts. Only the TOML that the project's configurations use is read: headers,
-# key = value lines, basic strings, arrays (also across lines), inline tables and bare
-# values. A line that is none of these is an error, so that nothing is skipped unread.
+# key = value lines, basic strings, arrays (also across lines, with whole-line comments
+# between their elements), inline tables and bare values. A line that is none of these is
+# an error, so that nothing is skipped unread. An include before the first table header is
+# followed, whether its value is one path or an array of paths.
 #
 # config_tables PATH NAMES returns a dict {name {entry entry ...}} for each name in NAMES,
 # each entry a dict {key value}. A string is unquoted, an array is a Tcl list of its
@@ -22,6 +24,9 @@ proc config_value {text} {
         set text [string range $text 1 end]
         while 1 {
             set text [string trimleft $text]
+            if {$text eq ""} {
+                return [list "" "" "an array is not closed"]
+            }
             if {[string index $text 0] eq "\]"} {
                 return [list $items [string range $text 1 end]]
             }
@@ -32,6 +37,9 @@ proc config_value {text} {
             lassign $found item text
             lappend items $item
             set text [string trimleft $text]
+            if {$text eq ""} {
+                return [list "" "" "an array is not closed"]
+            }
             if {[string index $text 0] eq ","} {
                 set text [string range $text 1 end]
             } elseif {[string index $text 0] ne "\]"} {
@@ -66,45 +74,36 @@ proc config_tables {path names {tables {}}} {
     set pending ""
     foreach line $lines {
         incr number
-        if {$pending ne ""} {
-            # An array opened on an earlier line, read again with each line added until it closes
-            lassign $pending key text start
-            append text " " [string trim $line]
-            set pending [list $key $text $start]
-            set found [config_value $text]
-            if {[llength $found] == 2} {
-                if {![regexp {^\s*(#.*)?$} [lindex $found 1]]} {
-                    config_refuse $path $number "text after the value"
-                }
-                if {$table ne ""} {
-                    dict set entry $key [lindex $found 0]
-                }
-                set pending ""
-            }
-            continue
-        }
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[(\[?)([\w.]+)\]?\]\s*(#.*)?$} $line -> double name]} {
-            if {$table ne ""} {
-                dict lappend tables $table $entry
+        if {$pending ne ""} {
+            # An array opened on an earlier line gets this line added
+            lassign $pending key text start
+            append text " " $line
+        } else {
+            if {[regexp {^\[(\[?)([\w.]+)\]?\]\s*(#.*)?$} $line -> double name]} {
+                if {$table ne ""} {
+                    dict lappend tables $table $entry
+                }
+                set table [expr {$double ne "" && $name in $names ? $name : ""}]
+                set top 0
+                set entry {}
+                continue
             }
-            set table [expr {$double ne "" && $name in $names ? $name : ""}]
-            set top 0
-            set entry {}
-            continue
-        }
-        if {![regexp {^([\w.-]+)\s*=\s*(.*)$} $line -> key text]} {
-            config_refuse $path $number "not a header or a key = value line"
+            if {![regexp {^([\w.-]+)\s*=\s*(.*)$} $line -> key text]} {
+                config_refuse $path $number "not a header or a key = value line"
+            }
+            set start $number
         }
         set found [config_value $text]
-        if {[llength $found] == 3 && [string index [string trimleft $text] 0] eq "\["} {
-            # The array goes on over the next lines
-            set pending [list $key $text $number]
+        if {[lindex $found 2] eq "an array is not closed"} {
+            # The array goes on over the next lines, and is read again with each one added
+            set pending [list $key $text $start]
             continue
         }
+        set pending ""
         if {[llength $found] == 3} {
             config_refuse $path $number [lindex $found 2]
         }

@@ -13,7 +13,8 @@ set crossings [lrange $argv 3 end]
 
 # CONFIGURATION
 
-# Only the [[corner]] and [[spec]] tables are read, and every include is followed
+# Only the [[corner]] and [[spec]] tables are read, and every include before the first
+# table header is followed
 source [file join [file dirname [info script]] config_tables.tcl]
 if {[catch {config_tables $config {corner spec}} found]} {
     fail $found

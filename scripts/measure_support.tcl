@@ -1,4 +1,4 @@
-# Shared by the measurement and check scripts, each of which defines its own fail proc.
+# Shared by the measurement scripts and the sfdr bench, each of which defines its own fail proc.
 
 # Decimal notation only, because Tcl reads 010 as octal and accepts 0x10, nan and inf
 proc is_number {text} {

@@ -1,0 +1,3 @@
+[[spec]]
+id = "gain"
+fails spec:gain

@@ -1,0 +1,2 @@
+[[spec]]
+fails = ["a" "b"]

@@ -1,0 +1,3 @@
+[[spec]]
+fails = ["a",
+  "b"

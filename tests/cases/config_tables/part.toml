@@ -1,0 +1,3 @@
+[[spec]]
+id = "offset"
+max = 6

@@ -1,0 +1,2 @@
+[[spec]]
+max = 6 7

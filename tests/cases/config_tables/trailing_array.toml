@@ -1,0 +1,4 @@
+[[spec]]
+fails = [
+  "a"
+] 7

@@ -156,7 +156,7 @@ The test command is
 make test
 ```
 
-which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, and `tests/test_model_fit.tcl` for the model fits), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it.
+which runs the unit tests (`tests/test_spectrum.tcl` for the spectrum script, `tests/test_loop_copy.tcl` for the loop bench's copies of the wiring of jh_sha and jh_ota, `tests/test_model_fit.tcl` for the model fits, and `tests/test_config_tables.tcl` for the configuration reader of `make crossed`), builds the sequencer's netlist through the flow (`make netlist`), validates every configuration in `signoff/`, draws and extracts the core and matches it (`make layout-check`), and runs `signoff run` on each configuration. `.ci/run` installs the packages and calls it.
 
 One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targets run outside CI: `make crossed JOBS=3` (the start-up, loop, step and feedthrough benches at six crossed corners, 26 min), `make mismatch-slow-hot JOBS=3` (the 30 mismatch samples of the offset bench at slow_hot, 32 min), `make distortion` (the amplifier's inner nodes over the SFDR record at typ and slow_hot, and its saturation margins with a full-scale tone at slow_hot), `make model-fault CORNER=typ` (the sfdr bench with the model on a copy with the Miller capacitor fault), `make area` (the area estimate of the datasheet) and `make plots RUN="..."` (the datasheet's plots from the last `make signoff`, drawn by gnuplot from the bin levels of `scripts/spectrum.tcl bins` and the held waveform). Their results are in doc/design_notes.rst, doc/datasheet.md and this file.
 
