@@ -467,3 +467,11 @@ Out-of-reach entries read as paths
 ----------------------------------
 
 The model_sfdr row of signoff/jiahold.limits.toml names its four attempt records, signoff/out_of_reach/model_sfdr_attempt_1.txt to model_sfdr_attempt_4.txt, in its out_of_reach, and signoff 1.6c reads each entry as the path of a record file, which must exist and not be empty.
+
+Configuration reader and arrays across lines
+--------------------------------------------
+
+scripts/config_tables.tcl, the reader of ``make crossed``, read an include given as an array across lines without following it, and reported a whole-line comment between array elements as an unclosed array. No configuration of the project has either, and the tables that it reads from them did not change.
+
+- Cause: a value across lines was finished in a branch of its own, which set table entries but never reached the include handling, and a line inside an array was not checked for being a comment.
+- Fix: a value across lines goes through the same handling as a value on one line, and only an array that runs out of text waits for the next line. tests/test_config_tables.tcl covers both, and seven inputs that must be refused.
