@@ -451,7 +451,7 @@ The CI run of commit 3e4c05b passed in 81 min 10 s with 486 CPU-minutes of user 
 - The 30 minutes that the specification aims at allow about 200 CPU-minutes on 8 cores, and the model bench alone takes three quarters of that. By this analysis the aim is out of reach with the present benches. The offset deck saved about 20 CPU-minutes (Offset deck), and the levers that remain are small against the gap: the wake-up of the step, feedthrough, memory and slope decks would give about 15 more (Shorter wake-up in the benches), and the accurate stress deck costs about 20 (Stress peaks at a 20 ps step).
 
 - Later runs on this machine (README, Checks): 189.0 CPU-minutes for commit af3a911, 195.7 for commit ec1efb3 and 216.2 for commit bb4c96f, with the same simulations and the same table of rows. Each ngspice process was timed under ``/usr/bin/time`` in the last two, and the same process took 2 % less to 34 % more CPU time in the later one, 14 % more on average. Cause: the CPU time of one run on this shared machine scatters by about a tenth, and the design's benches sit at the budget, so one run of three was over it. Not repaired: the lever that is large enough is fewer transistors in every bench (design review, Q5), which changes the bootstrap cells and the drawn core.
-- The CI run of commit 86fbc84, with the same simulations and figures, took 433.2 CPU-minutes on an Intel Xeon at 2.0 GHz with 8 virtual CPUs under KVM; each bench took 1.6 to 2.4 times its CPU time in the run of commit bb4c96f. Cause: the machine, not the benches. Not repaired, for the reason above.
+- The CI runs of commits 86fbc84 and 9ade869, with the same simulations and figures, took 433.2 and 435.1 CPU-minutes on an Intel Xeon at 2.0 GHz with 8 virtual CPUs under KVM; each bench took about twice its CPU time in the run of commit bb4c96f (1.6 to 2.4 times and 1.5 to 2.3 times). Cause: the machine, not the benches. Not repaired, for the reason above.
 
 One SFDR record for the transistors and the model
 -------------------------------------------------

@@ -22,7 +22,7 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI run of commit 86fbc84 described under Checks, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
+Every figure below comes from the `signoff run signoff/jiahold.toml` of the CI run of commit 9ade869 described under Checks, at the four corners of the specification (typ, slow_hot, slow_cold, fast_cold), with the offset and settling rows over 30 fixed-seed mismatch samples at typ. The sampling core jh_core is simulated from its drawn layout, as Magic's capacitance extraction with the isolbox diodes added, in every bench, and every other block from its schematic at transistor level with junction areas and estimated wire loads. The test-sequence row runs the whole jiahold top, with the sequencer's routed netlist as kit cells at transistor level. signoff labels the rows "met on the schematic" because the other blocks are not drawn. The worst of these four corners is given, and doc/datasheet.md gives all four. They do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners).
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -178,28 +178,28 @@ One bench at one corner is run with `make sim BENCH=step CORNER=typ`. These targ
 
 The kit has no version file, so the line gives its changelog heading and the standard cells' revision.
 
-`.ci/run` in a fresh clone of commit 86fbc84, with an empty HOME and `../shared` beside it, passed in 64 min 11 s on 8 cores with SIGNOFF OPEN on both configurations and only pending items open. signoff judged every row and every planted fault itself: the spec check of signoff/jiahold.toml passed 31 of its 32 items in 3,267 s, with model_sfdr unmet and noted as out of reach with its four records, and the faults check caught all four planted faults in 427 s. It took 433.2 CPU-minutes (25,864 s user and 126 s system time, `/usr/bin/time`), more than twice the 200 CPU-minutes that CI allows. The run of commit bb4c96f ran the same simulations in 216.2 CPU-minutes, and every figure is the same to the printed digit; in this run each bench took 1.6 to 2.4 times its CPU time, 2.0 times in all, on an Intel Xeon at 2.0 GHz with 8 virtual CPUs under KVM. The processor of the earlier run was not recorded. The runs of commits ec1efb3 and af3a911 took 195.7 and 189.0 CPU-minutes. So the CPU time of a whole run depends on the machine at least as much as on the benches, and the project is over its budget on this machine. The levers that remain are fewer transistors in every bench (design review, Q5, not built: 414 of about 560 transistors are in the 23 bootstrap cells, whose enable inverters and delay stage would be shared once a phase) and the shorter deck lengths listed as not tried below; none was taken in these runs. The figures in the tables above and doc/datasheet.md come from the run of commit 86fbc84. These are benchmarks, not timed tests.
+`.ci/run` in a fresh clone of commit 9ade869, with an empty HOME and `../shared` beside it, passed in 63 min 1 s on 8 cores with SIGNOFF OPEN on both configurations and only pending items open. signoff judged every row and every planted fault itself: the spec check of signoff/jiahold.toml passed 31 of its 32 items in 3,255 s, with model_sfdr unmet and noted as out of reach with its four records, and the faults check caught all four planted faults in 324 s. It took 435.1 CPU-minutes (25,975 s user and 131 s system time, `/usr/bin/time`), more than twice the 200 CPU-minutes that CI allows. The run of commit 86fbc84 before it, on the same machine, took 433.2 CPU-minutes and gave the same table of rows, byte for byte. The run of commit bb4c96f ran the same simulations in 216.2 CPU-minutes, and every figure is the same to the printed digit; in the run of commit 9ade869 each bench took 1.5 to 2.3 times its CPU time, 2.0 times in all, on an Intel Xeon at 2.0 GHz with 8 virtual CPUs under KVM. The processor of the earlier run was not recorded. The runs of commits ec1efb3 and af3a911 took 195.7 and 189.0 CPU-minutes. So the CPU time of a whole run depends on the machine at least as much as on the benches, and the project is over its budget on this machine. The levers that remain are fewer transistors in every bench (design review, Q5, not built: 414 of about 560 transistors are in the 23 bootstrap cells, whose enable inverters and delay stage would be shared once a phase) and the shorter deck lengths listed as not tried below; none was taken in these runs. The figures in the tables above and doc/datasheet.md come from the run of commit 9ade869. These are benchmarks, not timed tests.
 
-CPU time of each bench in the runs of commits 86fbc84 and bb4c96f. ngspice 45's own accounting gives no CPU time (its `rusage cputime` prints the elapsed time), so for these runs a wrapper earlier in PATH ran each ngspice process under `/usr/bin/time`, and the times are summed by the run folder. The wrapper is not part of the project or of CI. The 94 ngspice processes took 420.4 and 209.4 CPU-minutes; the other 12.8 and 6.8 are the OpenROAD flow (twice: `make netlist` and the build of the reset fault), Magic, netgen, Icarus Verilog, signoff itself and apt. A run is one corner or mismatch sample; the sfdr bench runs three ngspice processes in each, of which the record and the fit deck took 14.7 to 16.4 CPU-minutes each in the run of commit 86fbc84.
+CPU time of each bench in the runs of commits 9ade869 and bb4c96f. ngspice 45's own accounting gives no CPU time (its `rusage cputime` prints the elapsed time), so for these runs a wrapper earlier in PATH ran each ngspice process under `/usr/bin/time`, and the times are summed by the run folder. The wrapper is not part of the project or of CI. The 94 ngspice processes took 422.9 and 209.4 CPU-minutes; the other 12.2 and 6.8 are the OpenROAD flow (twice: `make netlist` and the build of the reset fault), Magic, netgen, Icarus Verilog, signoff itself and apt. A run is one corner or mismatch sample; the sfdr bench runs three ngspice processes in each, of which the record and the fit deck took 16.4 to 18.1 CPU-minutes each in the run of commit 9ade869.
 
-| Bench | Runs | CPU-minutes (86fbc84) | CPU-minutes (bb4c96f) | Longest run (86fbc84) | Shorter without losing its figure? |
+| Bench | Runs | CPU-minutes (9ade869) | CPU-minutes (bb4c96f) | Longest run (9ade869) | Shorter without losing its figure? |
 |---|---|---|---|---|---|
-| sfdr | 4 | 138.2 | 73.4 | 36.0 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
-| offset | 30 | 65.6 | 31.3 | 2.4 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
-| stress | 4 | 48.6 | 21.2 | 12.6 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
-| testmode | 4 | 35.3 | 18.0 | 9.2 | cut from 52 to 32 samples (8 samples a step) |
-| feedthrough | 4 | 22.5 | 10.9 | 5.7 | cut from 68 to 44 samples (8 samples a selection) |
-| memory | 4 | 23.3 | 10.8 | 6.3 | not tried |
-| slope | 4 | 18.7 | 8.7 | 5.0 | not tried |
-| loop | 4 | 13.1 | 7.2 | 3.5 | not tried |
-| wakeup | 4 | 16.7 | 7.1 | 4.3 | no: it gives the datasheet's wake-up figure |
-| step | 4 | 11.6 | 6.1 | 3.0 | no: its figures moved when its 12 wake-up samples were cut to 6 |
-| noise | 3 | 8.5 | 5.4 | 3.5 | not tried |
-| power | 1 | 2.7 | 1.2 | 2.7 | already short |
+| sfdr | 4 | 150.7 | 73.4 | 39.3 | no: the record and the fit deck run at reltol 3e-4, because at 1e-3 the record reads 1 to 15 dB away |
+| offset | 30 | 64.7 | 31.3 | 2.4 | cut: a deck of its own with 15 samples in place of the step deck's 21 (design notes, Offset deck) |
+| stress | 4 | 44.1 | 21.2 | 11.4 | no: its 20 ps step already reads the peaks up to 61 mV low, and a deck with steps of at most 5 ps at the edges alone takes about 1.4 times as long |
+| testmode | 4 | 34.7 | 18.0 | 9.0 | cut from 52 to 32 samples (8 samples a step) |
+| feedthrough | 4 | 23.4 | 10.9 | 6.0 | cut from 68 to 44 samples (8 samples a selection) |
+| memory | 4 | 21.6 | 10.8 | 5.8 | not tried |
+| slope | 4 | 16.4 | 8.7 | 4.3 | not tried |
+| loop | 4 | 16.4 | 7.2 | 4.3 | not tried |
+| wakeup | 4 | 14.5 | 7.1 | 3.8 | no: it gives the datasheet's wake-up figure |
+| step | 4 | 12.0 | 6.1 | 3.1 | no: its figures moved when its 12 wake-up samples were cut to 6 |
+| noise | 3 | 10.1 | 5.4 | 4.2 | not tried |
+| power | 1 | 2.6 | 1.2 | 2.6 | already short |
 | startup | 4 | 0.4 | 0.2 | 0.1 | already short |
-| core_ron (signoff/jiahold_core.toml) | 4 | 0.7 | 0.4 | 0.2 | already short |
-| loop with the miller_quarter fault | 4 | 14.0 | 7.1 | 3.8 | made by signoff's faults check |
-| startup with the bias_no_kick fault | 4 | 0.4 | 0.2 | 0.1 | made by signoff's faults check |
+| core_ron (signoff/jiahold_core.toml) | 4 | 0.5 | 0.4 | 0.1 | already short |
+| loop with the miller_quarter fault | 4 | 10.5 | 7.1 | 2.7 | made by signoff's faults check |
+| startup with the bias_no_kick fault | 4 | 0.3 | 0.2 | 0.1 | made by signoff's faults check |
 | sequencer, flow, and the two sequencer faults | | not measured | not measured | | Icarus Verilog and OpenROAD, no ngspice |
 
 A faster CMFB, which would have shortened the wake-up of every deck, was tried and not taken (design notes, Shorter wake-up in the benches).

@@ -50,7 +50,7 @@ Jiahold is the front-end sample-and-hold amplifier of a 10-bit, 20 MS/s pipeline
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/jiahold.toml` in the CI run of commit 86fbc84, whose figures are the same to the printed digit as those of the runs of commits bb4c96f, ec1efb3, af3a911 and e2a5275 (README, Checks), at the four signed-off corners (typ, slow_hot, slow_cold, fast_cold). These do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners). In every bench the sampling core is its drawn layout (Magic's capacitance extraction with the isolbox diodes added), and every other block is its schematic at transistor level, with junction areas and estimated wire loads. The sequencer is the gate-level netlist of the routed OpenROAD flow, as kit standard cells at transistor level. Rows marked model compare the real-number model with the same transistors.
+Every figure below comes from `signoff run signoff/jiahold.toml` in the CI run of commit 9ade869, whose figures are the same to the printed digit as those of the runs of commits 86fbc84, bb4c96f, ec1efb3, af3a911 and e2a5275 (README, Checks), at the four signed-off corners (typ, slow_hot, slow_cold, fast_cold). These do not bound every figure over the operating conditions: with ff devices at 1.08 V and 125 C the SFDR is 75.3 dB (schematic core) and the gain error 0.46 % (extracted core; design notes, Crossed corners). In every bench the sampling core is its drawn layout (Magic's capacitance extraction with the isolbox diodes added), and every other block is its schematic at transistor level, with junction areas and estimated wire loads. The sequencer is the gate-level netlist of the routed OpenROAD flow, as kit standard cells at transistor level. Rows marked model compare the real-number model with the same transistors.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
